@@ -1,0 +1,42 @@
+# arntrack: build the generated netlists and benches, run the benches and the project's tests
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+GENERATED := macro/array.spice macro/row_decoder.spice macro/arntrack.spice \
+	benches/pattern.sp benches/read.sp benches/wake.sp benches/retention.sp
+
+.PHONY: all build checkerboard test pytest signoff clean
+
+all: checkerboard
+
+$(PY):
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet numpy scipy pytest
+
+build: $(PY)
+	$(PY) scripts/gen_array.py macro/array.spice
+	$(PY) scripts/gen_macro.py
+	$(PY) scripts/gen_pattern.py benches/pattern.sp
+	$(PY) scripts/gen_read.py benches/read.sp
+	$(PY) scripts/gen_wake.py benches/wake.sp
+	$(PY) scripts/gen_retention.py benches/retention.sp
+
+# the whole-circuit checkerboard and its inverse at the typical corner
+checkerboard: build
+	signoff sim signoff/arntrack.toml pattern --corner tt
+
+pytest: $(PY)
+	$(PY) -m pytest -q tests
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: build pytest signoff
+	cat signoff/pending
+
+clean:
+	rm -rf build

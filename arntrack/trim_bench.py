@@ -1,0 +1,229 @@
+"""Trim bench: K mismatch copies of the replica column, each with a data column, at one code."""
+import argparse
+import csv
+import importlib.util
+import os
+import pathlib
+import subprocess
+import sys
+
+from arntrack import measure, stimulus
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CODE = 6
+COPIES = 12
+SPLIT_SIGMAS = 5
+
+# bench timing, ns
+RESET_END_NS = 1.0
+PRECHARGE_END_NS = 2.0
+START_NS = 2.5
+STOP_NS = 8.5
+STEP_NS = 0.005
+
+ROWS = 16
+SENSE_AMPS_PER_SAE = 4
+
+
+def array_loads():
+    """Bitline and wordline loads as the array generator places them."""
+    path = ROOT / "scripts" / "gen_array.py"
+    spec = importlib.util.spec_from_file_location("gen_array", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.BITLINE_MIM_UM, module.BITLINE_WIRE_FF, module.WORDLINE_WIRE_FF
+
+
+def data_column():
+    mim_um, bitline_wire_ff, wordline_wire_ff = array_loads()
+    lines = [
+        "* one data column: selected row, bitline pair with the array's load, precharge,",
+        "* mux position 0, write driver at rest, sense amplifier",
+        ".subckt trim_data_column start pre_b reset sae lo hi vdd vss",
+        "xwd vdd vdd start wl reset vdd vss wordline_driver",
+        f"cwl wl vss {wordline_wire_ff}f",
+        "xsel bl blb wl vdd vss bitcell",
+    ]
+
+    # the rest of the selected row loads the wordline from its own precharged bitlines
+    lines += [f"xrow{index} vdd vdd wl vdd vss bitcell" for index in range(1, ROWS)]
+
+    # the rest of the column, wordlines low
+    lines += [f"xoff{index} bl blb vss vdd vss bitcell" for index in range(1, ROWS)]
+
+    lines += [
+        f"xcbl bl vss sky130_fd_pr__cap_mim_m3_1 w={mim_um} l={mim_um}",
+        f"xcblb blb vss sky130_fd_pr__cap_mim_m3_1 w={mim_um} l={mim_um}",
+        f"cwbl bl vss {bitline_wire_ff}f",
+        f"cwblb blb vss {bitline_wire_ff}f",
+        "xpre bl blb pre_b vdd precharge",
+        "xmux bl vdd vdd vdd blb vdd vdd vdd lo lo lo lo lo hi hi hi dl dlb wdl wdlb vdd vss column_mux",
+        "xwr lo lo wdl wdlb vdd vss write_driver",
+        "xsa dl dlb sae q qb vdd vss sense_amp",
+        "xq q vdd vss bench_load",
+        "xqb qb vdd vss bench_load",
+        ".ends trim_data_column",
+    ]
+    return lines
+
+
+def initial_conditions(copy, vdd):
+    """Selected cell reads 0 on bl; the rest of the column holds the opposite value, so its
+    leakage works against the split."""
+    column = f"xd{copy}"
+    nodes = [f"v({column}.xsel.q)=0", f"v({column}.xsel.qb)={vdd}"]
+    for index in range(1, ROWS):
+        nodes += [f"v({column}.xoff{index}.q)={vdd}", f"v({column}.xoff{index}.qb)=0"]
+        nodes += [f"v({column}.xrow{index}.q)=0", f"v({column}.xrow{index}.qb)={vdd}"]
+    return ".ic " + " ".join(nodes)
+
+
+def probes(copy):
+    replica = f"xr{copy}"
+    return {
+        "start": f"start{copy}",
+        "sae": f"sae{copy}",
+        "wl1": f"{replica}.wl10",
+        "switch1": f"{replica}.wlr2",
+        "wl2": f"{replica}.wl20",
+        "switch2": f"{replica}.sa1",
+        "bl": f"xd{copy}.bl",
+        "blb": f"xd{copy}.blb",
+    }
+
+
+def deck(header, netlist, vdd, code=CODE, copies=COPIES):
+    start = stimulus.Waveform()
+    start.set(START_NS, 1)
+    pre_b = stimulus.Waveform()
+    pre_b.set(PRECHARGE_END_NS, 1)
+    reset = stimulus.Waveform(start=1)
+    reset.set(RESET_END_NS, 0)
+
+    lines = [
+        f"arntrack trim: {copies} replica columns at code {code}, each with a data column",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'macro' / 'bench.spice'}",
+        "",
+        "vdd vdd 0 {vdd}",
+        "",
+        "* static levels and shared pins",
+    ]
+    lines += stimulus.static_lines("lo", 0)
+    lines += stimulus.static_lines("hi", 1)
+    for bit in range(3):
+        lines += stimulus.static_lines(f"trim{bit}", (code >> bit) & 1)
+    lines += stimulus.driver_lines("reset", reset)
+    lines += [f"v_start start_n 0 pwl({start.pwl()})", f"v_pre_b pre_b_n 0 pwl({pre_b.pwl()})"]
+    lines += [""] + data_column()
+
+    for copy in range(copies):
+        lines += [
+            "",
+            f"* copy {copy}: own start and precharge drivers, so every copy sees the same edge",
+            f"xdst{copy} start_n start{copy} vdd 0 bench_driver",
+            f"xdpr{copy} pre_b_n pre_b{copy} vdd 0 bench_driver",
+            f"xr{copy} start{copy} trim0 trim1 trim2 reset sae{copy} pre_b{copy} vdd vdd 0 replica_column",
+            f"xd{copy} start{copy} pre_b{copy} reset sae{copy} lo hi vdd 0 trim_data_column",
+        ]
+        lines += [f"xsl{copy}_{index} vdd vdd sae{copy} sl{copy}_{index} slb{copy}_{index} vdd 0 sense_amp"
+                  for index in range(1, SENSE_AMPS_PER_SAE)]
+        lines.append(f"xcontrol{copy} sae{copy} vdd 0 bench_load")
+        lines.append(initial_conditions(copy, vdd))
+
+    saved = [node for copy in range(copies) for node in probes(copy).values()]
+    lines += ["", ".save " + " ".join(f"v({node})" for node in saved)]
+    lines += [f".tran {STEP_NS}n {STOP_NS}n", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, text):
+    deck_path = folder / "trim.sp"
+    raw_path = folder / "trim.raw"
+    log_path = folder / "trim.log"
+    deck_path.write_text(text)
+    raw_path.unlink(missing_ok=True)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", "-r", str(raw_path), str(deck_path)],
+                                cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log_text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {result.returncode}, see {log_path}")
+    for marker in ("error", "aborted", "timestep too small", "singular matrix"):
+        for line in log_text.lower().splitlines():
+            if marker in line and "errors" not in line:
+                raise RuntimeError(f"ngspice reported '{line.strip()}', see {log_path}")
+    waves = measure.read_raw(raw_path)
+    if waves["time"][-1] < 0.999 * STOP_NS * 1e-9:
+        raise RuntimeError(f"transient stopped at {waves['time'][-1]:.3e} s")
+    return waves
+
+
+def copy_timing(waves, copy, vdd):
+    """T_SAE, bitline part and split of one copy, in seconds and volts."""
+    time = waves["time"]
+    names = probes(copy)
+
+    def wave(key):
+        name = f"v({names[key]})"
+        if name not in waves:
+            raise measure.MeasureError(f"{name} not in the waveforms")
+        return waves[name]
+
+    half = vdd / 2
+    t_start = measure.crossing(time, wave("start"), half, "rise")
+    t_sae = measure.crossing(time, wave("sae"), half, "rise", after=t_start)
+    t_wl1 = measure.crossing(time, wave("wl1"), half, "rise", after=t_start)
+    t_switch1 = measure.crossing(time, wave("switch1"), half, "rise", after=t_wl1)
+    t_wl2 = measure.crossing(time, wave("wl2"), half, "rise", after=t_wl1)
+    t_switch2 = measure.crossing(time, wave("switch2"), half, "rise", after=t_wl2)
+    if not t_switch1 < t_switch2 < t_sae:
+        raise measure.MeasureError(f"copy {copy}: stage events out of order")
+    tsae = t_sae - t_start
+    bitline = (t_switch1 - t_wl1) + (t_switch2 - t_wl2)
+    split = measure.split(time, wave("blb"), wave("bl"), t_sae)
+    return {"copy": copy, "tsae": tsae, "bitline": bitline, "gates": tsae - bitline, "split": split}
+
+
+def figures(rows):
+    tsae = [row["tsae"] for row in rows]
+    return {
+        "split_mv": 1e3 * measure.mean_minus_k_sigma([row["split"] for row in rows], SPLIT_SIGMAS),
+        "tsae_sigma_pct": measure.sigma_over_mean_pct(tsae),
+        "bitline_share_pct": measure.share_pct([row["bitline"] for row in rows], tsae),
+        "tsae_ns": 1e9 * sum(tsae) / len(tsae),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--code", type=int, default=CODE, choices=range(8))
+    parser.add_argument("--copies", type=int, default=COPIES)
+    args = parser.parse_args(argv)
+    if args.copies < 2:
+        parser.error("a spread needs two copies or more")
+
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd,
+                args.code, args.copies)
+    waves = simulate(folder, text)
+    rows = [copy_timing(waves, copy, vdd) for copy in range(args.copies)]
+
+    with open(folder / "copies.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+    print(f"code = {args.code}")
+    for name, value in figures(rows).items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, OSError, ValueError, RuntimeError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

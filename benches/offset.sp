@@ -1,0 +1,43 @@
+sense amplifier offset: staircase search on the bitline split
+
+.include $ROOT/macro/bench.spice
+
+.param tcycle=3n drop=0.2 span=0.05 step=1m
+
+vsupply vddp 0 {vdd}
+
+* read shape: both bitlines fall from vddp by drop, split by the staircase value
+vramp ramp 0 pulse(0 1 0.2n 0.8n 0.2n 1.8n {tcycle})
+bstair stair 0 v = {step}*floor(time/{tcycle}) - {span}
+bbl blsrc 0 v = {vdd} - v(ramp)*({drop} - 0.5*v(stair))
+bblb blbsrc 0 v = {vdd} - v(ramp)*({drop} + 0.5*v(stair))
+
+* bitlines: kit pfets from the sources, 90 fF each with the mux and driver junctions
+xdrive bl 0 blsrc vddp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdriveb blb 0 blbsrc vddp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcbl bl 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcblb blb 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+cwire bl 0 8f
+cwireb blb 0 8f
+
+* mux position 0 selected, the other bitlines idle high, write driver idle high
+xmux bl vddp vddp vddp blb vddp vddp vddp 0 0 0 0 0 vddp vddp vddp dl dlb vddp vddp vddp 0 column_mux
+
+* SAE: the bench inverter is a quarter of the SAE driver, so it gets a quarter of the SAE wire
+vsaein saein 0 pulse({vdd} 0 1.8n 100p 100p 0.75n {tcycle})
+xsaedrive saein sae vddp 0 bench_driver
+csae sae 0 5f
+
+xsa dl dlb sae q qb vddp 0 sense_amp
+xlatch q qb 0 0 dout vddp 0 dout_latch
+.ic v(xlatch.m)=0 v(xlatch.mb)={vdd}
+
+bsplit split 0 v = v(q) - v(qb)
+.save v(split) v(stair)
+.tran 20p {101*tcycle}
+
+* the highest step read as 0 and the lowest read as 1; either missing voids the run
+.meas tran read0_max FIND v(stair) WHEN v(split)='-0.5*vdd' FALL=LAST
+.meas tran read1_min FIND v(stair) WHEN v(split)='0.5*vdd' RISE=1
+.meas tran offset_mv param='500*(read0_max + read1_min)'
+.end

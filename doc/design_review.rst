@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it: headroom
+and timing at the worst corner, the control's sequences, the power modes, and the CPU time of the
+longest run. A second reading added five cases about the benches and the power modes. This table
+keeps every fault that held, what we changed, and the test or run that covers it. "Exists" says
+whether that test runs in CI today. Rows whose test does not exist yet are also in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 22 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - exists
+   * - R1
+     - A bare 16-cell bitline (about 12 fF) is discharged by 50 to 100 uA in tens of picoseconds,
+       so the gates set T_SAE, every code passes, the spread is not averaged and a model on the
+       bitline term misses the mean by about five times.
+     - high
+     - Long pass gates (L = 2 um) in the bitcell and the replica cell, and the same kit MIM on every
+       bitline and sub-bitline, so C_BL/I_cell is near 4 ns and the bitline part of T_SAE is at
+       least three times the gate part at code 6. Stage inverter and SAE driver are sized for
+       matching.
+     - trim bench prints ``bitline_share_pct`` under the project row ``bitline_share`` (75 % or
+       more at code 6, every corner), and the split and spread rows. The model's agreement over
+       eight codes and the drawn replica bench come later.
+     - partly
+   * - R2
+     - With one select bus, an nfet read path passes a bitline at 1.4 V as about 0.8 V, and a pfet
+       write path stops the bitline near 1 V, so the cell does not flip at sf_cold.
+     - high
+     - The column predecoder gives ``sel`` and ``sel_b``. A pfet pair on ``sel_b`` reads and an
+       nfet pair on ``sel`` writes.
+     - pattern bench, every mux position and both values, at every corner
+     - yes
+   * - R3
+     - Latches that are transparent while clk is low let the next row's wordline pulse onto a
+       bitline still low from the last write, and let the next din reach the write driver early.
+     - high
+     - Master-slave flip-flops on every address, data, cs and we input, held for the whole cycle.
+     - pattern bench, with every input changing 0.3 ns after each rising edge
+     - yes
+   * - R4
+     - A cold pass that first passes at code 0 gives 0 - 1 with no flag, and a pass that never
+       passes can wrap and ship.
+     - high
+     - A die passes only when both passes found a code and the slower one is 1 or more. The step
+       counter stops at 0.
+     - logic bench cases (7 and 7 give 6, 1 and 4 give 0, 0 and 4 flag, no pass flags), trim
+       bench flag at every corner
+     - no
+   * - R5
+     - A reset during the hot soak clears the cold result, and the hot pass is taken for both.
+     - medium
+     - The pass is an input, each pass reports its code with a valid bit, the final code needs
+       both since the last reset, and cs is held low in reset.
+     - logic bench reset test in every state, failing on any X
+     - no
+   * - R6
+     - A single reset pulse leaves a window for a clock edge against clamped wordlines, power-up
+       with wake high has no reset, control latches can wake with wl_en set, and decayed
+       sub-bitlines fire SAE at wake.
+     - medium
+     - A reset level from the always-on side whenever wake is low, released after the header,
+       vddp and the clamps. The reset holds precharge on, wl_en and start low, and forces SAE low.
+     - wake bench (vdd ramp with wake low, wake, first clock edge at t_wake), retention bench
+       count of flipped cells
+     - yes
+   * - R7
+     - A pfet_01v8 header large enough for the read current leaks 0.6 to 2.8 uA at 125 C, above the
+       whole retention row.
+     - medium
+     - pfet_01v8_hvt header of 300 um, with an 80 mV drop budget.
+     - retention bench prints the header's own current, and the read bench runs at ss_cold with
+       the header in place
+     - yes
+   * - R8
+     - The plan's run times add up to about 308 CPU minutes, and a 64-cycle pattern run may
+       exceed the default 30-minute limit of one run.
+     - medium
+     - Every bench is timed at tt and its ``minutes`` set from that. The pattern run starts from
+       ``uic`` (no operating point on 2,700 devices) and saves only the nodes it measures.
+     - run times in the README, from the runs named there
+     - yes
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 22 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - exists
+   * - S1
+     - With the row decoder stuck at one row, words 0, 4, 8 and 12 share one physical word but all
+       carry the same data, so every read is still correct and the bench scores 128 bits from a
+       macro that stores four words. Two rows opening together or a stuck mux pass too.
+     - high
+     - After the checkerboard and after the inverse, the pattern bench compares all 256 storage
+       nodes with the expected image (seeded start state plus the writes). Each cell that differs
+       costs one correct bit.
+     - pattern bench ``correct_bits``, and the project row ``pattern_image`` on ``image_errors``
+     - yes
+   * - S2
+     - Read access is only simulated on the schematic. Parasitics of the drawn replica column can
+       add nanoseconds that no bench sees.
+     - high
+     - Once the column is drawn, the read bench instantiates its extracted netlist in the whole
+       macro at every corner, and fails if that netlist is missing.
+     - ``read_access`` stays pending until then
+     - no
+   * - S3
+     - The wake bench never writes data, sleeps and reads it back, so clamps that assert late or
+       release early go unseen.
+     - medium
+     - The wake bench ramps vdd with wake low, wakes, writes two words, reads one, sleeps for
+       5 us, wakes and reads both words at t_wake, and compares all 256 cells with their state
+       just before sleep.
+     - wake bench ``wake_errors``, project row ``wake_retention``
+     - yes
+   * - S4
+     - The trim search accepts a final code whose read access misses 6 ns (code 0 after a first
+       pass at code 1).
+     - high
+     - The search must flag any final code slower than the slowest code at which the read bench
+       meets 6 ns, with both sides of that boundary in the logic bench.
+     - logic bench
+     - no
+   * - S5
+     - Waking with clk high lets the cs and we flip-flops come up as a write, and the control opens
+       a random row when the reset releases.
+     - medium
+     - The reset clears both latches of the cs and we flip-flops, so an access needs a new rising
+       edge.
+     - wake bench, with clk high from the middle of sleep until after the reset releases and a
+       write set up on the pins
+     - yes
