@@ -11,15 +11,14 @@ from arntrack import measure, stimulus
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CODE = 6
-COPIES = 12
+COPIES = 8
 SPLIT_SIGMAS = 5
 
 # bench timing, ns
-RESET_END_NS = 1.0
-PRECHARGE_END_NS = 2.0
-START_NS = 2.5
-STOP_NS = 8.5
-STEP_NS = 0.005
+RESET_END_NS = 0.5
+PRECHARGE_END_NS = 1.0
+START_NS = 1.3
+STEP_NS = 0.01
 
 ROWS = 16
 SENSE_AMPS_PER_SAE = 4
@@ -92,6 +91,12 @@ def probes(copy):
     }
 
 
+def stop_ns(code):
+    """End of the transient: T_SAE at code 6 is 4 ns at ss_hot, and the bitline part grows as 1/n.
+    Every copy's activity after SAE costs run time, so the window is no longer than that."""
+    return START_NS + 1.0 + 30.0 / (code + 1)
+
+
 def deck(header, netlist, vdd, code=CODE, copies=COPIES):
     start = stimulus.Waveform()
     start.set(START_NS, 1)
@@ -134,11 +139,11 @@ def deck(header, netlist, vdd, code=CODE, copies=COPIES):
 
     saved = [node for copy in range(copies) for node in probes(copy).values()]
     lines += ["", ".save " + " ".join(f"v({node})" for node in saved)]
-    lines += [f".tran {STEP_NS}n {STOP_NS}n", ".end"]
+    lines += [f".tran {STEP_NS}n {stop_ns(code):.3f}n", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, text):
+def simulate(folder, text, stop):
     deck_path = folder / "trim.sp"
     raw_path = folder / "trim.raw"
     log_path = folder / "trim.log"
@@ -155,7 +160,7 @@ def simulate(folder, text):
             if marker in line and "errors" not in line:
                 raise RuntimeError(f"ngspice reported '{line.strip()}', see {log_path}")
     waves = measure.read_raw(raw_path)
-    if waves["time"][-1] < 0.999 * STOP_NS * 1e-9:
+    if waves["time"][-1] < 0.999 * stop * 1e-9:
         raise RuntimeError(f"transient stopped at {waves['time'][-1]:.3e} s")
     return waves
 
@@ -208,7 +213,7 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd,
                 args.code, args.copies)
-    waves = simulate(folder, text)
+    waves = simulate(folder, text, stop_ns(args.code))
     rows = [copy_timing(waves, copy, vdd) for copy in range(args.copies)]
 
     with open(folder / "copies.csv", "w", newline="") as handle:

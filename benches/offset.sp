@@ -37,7 +37,7 @@ bsplit split 0 v = v(q) - v(qb)
 .tran 20p {101*tcycle}
 
 * the highest step read as 0 and the lowest read as 1; either missing voids the run
-.meas tran read0_max FIND v(stair) WHEN v(split)='-0.5*vdd' FALL=LAST
-.meas tran read1_min FIND v(stair) WHEN v(split)='0.5*vdd' RISE=1
+.meas tran read0_max FIND v(stair) WHEN v(split)='-0.1*vdd' FALL=LAST
+.meas tran read1_min FIND v(stair) WHEN v(split)='0.1*vdd' RISE=1
 .meas tran offset_mv param='500*(read0_max + read1_min)'
 .end

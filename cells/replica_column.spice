@@ -1,6 +1,7 @@
 * replica column: two-stage dual replica bitline with 3-bit trim and SAE driver
 .subckt replica_column start trim0 trim1 trim2 reset sae pre_b vddp vdd vss
 * replica wordline: a copy of the row driver, clamped low in reset
+* The block has no clamp port, and reset asserts no later than the clamps and releases after them.
 XWD vddp vddp start wlr1 reset vddp vss wordline_driver
 
 * replica wordline load: twelve idle pass-gate gates, the select switches and the
