@@ -6,7 +6,8 @@ sense amplifier offset: staircase search on the bitline split
 
 vsupply vddp 0 {vdd}
 
-* read shape: both bitlines fall from vddp by drop, split by the staircase value
+* read shape: both bitlines fall 200 mV from vddp and split by the staircase,
+* which climbs from -50 mV to +50 mV in 1 mV steps, one step a cycle
 vramp ramp 0 pulse(0 1 0.2n 0.8n 0.2n 1.8n {tcycle})
 bstair stair 0 v = {step}*floor(time/{tcycle}) - {span}
 bbl blsrc 0 v = {vdd} - v(ramp)*({drop} - 0.5*v(stair))
@@ -23,7 +24,7 @@ cwireb blb 0 8f
 * mux position 0 selected, the other bitlines idle high, write driver idle high
 xmux bl vddp vddp vddp blb vddp vddp vddp 0 0 0 0 0 vddp vddp vddp dl dlb vddp vddp vddp 0 column_mux
 
-* SAE: the bench inverter is a quarter of the SAE driver, so it gets a quarter of the SAE wire
+* SAE: the bench inverter is a sixth of the SAE driver, and with 5 fF of wire its edge is a little slower than in the macro
 vsaein saein 0 pulse({vdd} 0 1.8n 100p 100p 0.75n {tcycle})
 xsaedrive saein sae vddp 0 bench_driver
 csae sae 0 5f

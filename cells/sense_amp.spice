@@ -1,7 +1,7 @@
 * StrongARM sense amplifier with bitline isolation
 .subckt sense_amp dl dlb sae q qb vddp vss
 * isolation: the input gates hold the split once sae rises
-* 2 um brings the input node within 10% of the bitline split 0.9 ns after the read ramp at ss_cold
+* 2 um lets the input node follow a falling bitline closely enough to see 85% of its split at SAE at ss_cold
 XIL dl sae in vddp sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIR dlb sae inb vddp sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -22,7 +22,7 @@ XM2 dib inb tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58
 * tail: kept narrow so the pair integrates at low overdrive, which shrinks the latch nfets' share of the offset
 XT tail fire vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* latch: the nfets set half the offset, so they get 0.6 um2; the pfets add little
+* latch: the nfets are the second offset term after the pair, so they get 0.6 um2; the pfets add little
 XN1 qb q di vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN2 q qb dib vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP1 qb q vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
