@@ -111,3 +111,11 @@ def image_ic_lines(image, high="vdd"):
             nodes.append(f"v({cell}.q)={{{level}*{high}}} v({cell}.qb)={{{1 - level}*{high}}}")
         lines.append(".ic " + " ".join(nodes))
     return lines
+
+
+def worst_meas(name, names, scale="1e9"):
+    """A param measure of the largest of several measures, scaled (seconds to ns by default)."""
+    worst = names[0]
+    for other in names[1:]:
+        worst = f"max({worst},{other})"
+    return f".meas tran {name} param='{worst}*{scale}'"

@@ -14,10 +14,10 @@ CODE = 6
 COPIES = 8
 SPLIT_SIGMAS = 5
 
-# bench timing, ns
-RESET_END_NS = 0.5
-PRECHARGE_END_NS = 1.0
-START_NS = 1.3
+# bench timing, ns: the run starts from uic, so reset and precharge settle every node first
+RESET_END_NS = 2.0
+PRECHARGE_END_NS = 3.0
+START_NS = 3.3
 STEP_NS = 0.01
 
 ROWS = 16
@@ -71,6 +71,10 @@ def initial_conditions(copy, vdd):
     leakage works against the split."""
     column = f"xd{copy}"
     nodes = [f"v({column}.xsel.q)=0", f"v({column}.xsel.qb)={vdd}"]
+    for node in ("bl", "blb", "dl", "dlb"):
+        nodes.append(f"v({column}.{node})={vdd}")
+    for node in ("rbl1", "rbl2"):
+        nodes.append(f"v(xr{copy}.{node})={vdd}")
     for index in range(1, ROWS):
         nodes += [f"v({column}.xoff{index}.q)={vdd}", f"v({column}.xoff{index}.qb)=0"]
         nodes += [f"v({column}.xrow{index}.q)=0", f"v({column}.xrow{index}.qb)={vdd}"]
@@ -139,7 +143,9 @@ def deck(header, netlist, vdd, code=CODE, copies=COPIES):
 
     saved = [node for copy in range(copies) for node in probes(copy).values()]
     lines += ["", ".save " + " ".join(f"v({node})" for node in saved)]
-    lines += [f".tran {STEP_NS}n {stop_ns(code):.3f}n", ".end"]
+    # With mismatch on, the operating point of eight copies can sit in gmin stepping for
+    # longer than the run's limit, so the transient starts from the .ic state instead.
+    lines += [f".tran {STEP_NS}n {stop_ns(code):.3f}n uic", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -177,7 +183,8 @@ def copy_timing(waves, copy, vdd):
         return waves[name]
 
     half = vdd / 2
-    t_start = measure.crossing(time, wave("start"), half, "rise")
+    # nodes settle from the uic state during reset and precharge, so look only after them
+    t_start = measure.crossing(time, wave("start"), half, "rise", after=PRECHARGE_END_NS * 1e-9)
     t_sae = measure.crossing(time, wave("sae"), half, "rise", after=t_start)
     t_wl1 = measure.crossing(time, wave("wl1"), half, "rise", after=t_start)
     t_switch1 = measure.crossing(time, wave("switch1"), half, "rise", after=t_wl1)

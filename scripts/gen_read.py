@@ -56,10 +56,7 @@ def deck():
             names.append(name)
             lines.append(f".meas tran {name} trig v(clk) val={{vdd/2}} rise=1 td={edge - 1:.3f}n "
                          f"targ v(dout{bit}) val={{vdd/2}} cross=1 td={edge:.3f}n")
-    worst = names[0]
-    for name in names[1:]:
-        worst = f"max({worst},{name})"
-    lines.append(f".meas tran access_ns param='{worst}*1e9'")
+    lines.append(stimulus.worst_meas("access_ns", names))
 
     lines += ["", "* supply charge over each measured read cycle"]
     charges = []

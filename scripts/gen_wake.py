@@ -102,10 +102,7 @@ def deck():
         names.append(name)
         lines.append(f".meas tran {name} trig v(wake) val={{vdd/2}} rise=1 td={wake_ns - 1:.3f}n "
                      f"targ v(dout{bit}) val={{vdd/2}} rise=1 td={wake_ns:.3f}n")
-    worst = names[0]
-    for name in names[1:]:
-        worst = f"max({worst},{name})"
-    lines.append(f".meas tran wake_ns param='{worst}*1e9'")
+    lines.append(stimulus.worst_meas("wake_ns", names))
     lines.append(f".meas tran vddp_asleep find v(xdut.vddp) at={wake_ns - 1:.3f}n")
 
     lines += ["", "* read data after wake"]

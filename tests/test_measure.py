@@ -172,12 +172,12 @@ def test_missing_or_text_raw_file_raises(tmp_path):
 # the trim bench's reading of one copy
 
 VDD = 1.8
-EVENTS_NS = {"start": 1.0, "wl1": 1.2, "switch1": 2.0, "wl2": 2.1, "switch2": 2.9, "sae": 3.0}
+EVENTS_NS = {"start": 4.0, "wl1": 4.2, "switch1": 5.0, "wl2": 5.1, "switch2": 5.9, "sae": 6.0}
 
 
 def copy_waves(copy=0, bl_at_sae=1.5):
     """Clean edges at the event times; bl falls linearly so that it reads bl_at_sae at SAE."""
-    time = np.linspace(0, 5e-9, 5001)
+    time = np.linspace(0, 8e-9, 8001)
     waves = {"time": time}
     names = trim_bench.probes(copy)
     for key, event in EVENTS_NS.items():
@@ -196,6 +196,15 @@ def test_copy_timing_reads_tsae_bitline_part_and_split():
     assert row["split"] == pytest.approx(0.3, abs=1e-3)
 
 
+def test_copy_timing_ignores_the_settling_before_precharge_ends():
+    # from uic, start sits near vdd/2 for the first picoseconds; that is not the start edge
+    waves = copy_waves()
+    time = waves["time"]
+    waves["v(start0)"] = np.where((time > 0.05e-9) & (time < 0.3e-9), VDD, waves["v(start0)"])
+    row = trim_bench.copy_timing(waves, 0, VDD)
+    assert row["tsae"] == pytest.approx(2.0e-9, abs=1e-12)
+
+
 def test_copy_timing_with_a_missing_vector_raises():
     waves = copy_waves()
     del waves["v(sae0)"]
@@ -206,7 +215,7 @@ def test_copy_timing_with_a_missing_vector_raises():
 def test_copy_timing_with_sae_before_the_second_stage_raises():
     waves = copy_waves()
     time = waves["time"]
-    waves["v(sae0)"] = VDD * np.clip((time * 1e9 - 2.5) / 0.02 + 0.5, 0, 1)
+    waves["v(sae0)"] = VDD * np.clip((time * 1e9 - 5.5) / 0.02 + 0.5, 0, 1)
     with pytest.raises(MeasureError):
         trim_bench.copy_timing(waves, 0, VDD)
 

@@ -115,7 +115,22 @@ of 2,700 devices with gmin stepping took longer than the run itself. They cap th
 (the wake bench bounds the truncation error instead, so it can cross 5 us of sleep), since a
 step of several hundred picoseconds across SAE resolved the sense amplifiers wrongly.
 
-BENCH_TIMES
+### Run times
+
+Each bench was timed once at tt with `signoff sim signoff/arntrack.toml BENCH --corner tt` on
+2026-12-23, one thread per ngspice run, and its `minutes` in `signoff/arntrack.toml` leaves room
+for the slow corners.
+
+| bench | runs in `signoff run` | one run at tt | minutes |
+|---|---|---|---|
+| pattern | 5 | 15.4 min (ss_cold 15.5, sf_cold 15.0) | 45 |
+| read | 5 | 1.8 min | 10 |
+| wake | 5 | 2.4 min | 10 |
+| trim | 10 (2 samples a corner) | 3.0 min (ss_cold 3.9) | 12 |
+| offset | 150 (30 samples a corner) | 0.12 min | 2 |
+| retention | 1 (125 C) | 0.7 min | 5 |
+
+That is about 140 CPU minutes. FULL_RUN_TIME
 
 ## Repository
 
