@@ -31,28 +31,27 @@ junction areas and estimated wire loads. Nothing is drawn yet.
 ## Results
 
 All figures are from the schematic (no block is drawn or extracted yet, and the model is not
-written). Run A is the whole sign-off run `signoff run signoff/arntrack.toml` of 2026-12-23, and run B
-is `signoff sim signoff/arntrack.toml trim --corner C --samples 2` at each corner on the same day,
-after the trim bench was changed to start from `uic` (its operating point had stalled at three
-corners in run A).
+written). They come from one run: `.ci/run` on a fresh clone of commit 7577cc4 on 2026-12-24,
+which ran `signoff run signoff/arntrack.toml` whole at every corner. The same figures came out of
+the earlier runs of the day.
 
-| row | limit | figure (worst corner) | range over corners | source | run | status |
-|---|---|---|---|---|---|---|
-| function_typical: checkerboard and inverse, whole circuit, tt | at least 128 bits | 128 (tt) | | schematic | A | met |
-| function: the same at every corner | at least 128 bits | 128 (every corner) | 128 to 128 | schematic | A | met |
-| read_access: clock to dout | at most 6 ns | 6.27 ns (ss_hot) | 2.33 to 6.27 ns | schematic, not extracted | A | not met, pending |
-| read_energy: per read at 50 MHz, tt | at most 2.5 pJ | 6.53 pJ (tt) | | schematic | A | not met, pending |
-| bitline_split: mean minus 5 sigma at SAE, code 6 | at least 100 mV | 306 mV (ss_hot) | 306 to 512 mV | schematic | B | met at code 6 |
-| tsae_spread: sigma over mean of T_SAE, code 6 | at most 6 % (stretch 3 %) | 0.52 % (ss_cold) | 0.26 to 0.52 % | schematic | B | met at code 6 |
-| model_agreement: model against transistors | at most 15 % | | | model not written | | pending |
-| sa_offset: offset sigma, 30 samples | at most 15 mV | 6.34 mV (ff_cold) | 5.49 to 6.34 mV | schematic | A | met |
-| wake_up: header enable to the first correct read | at most 20 ns | 16.1 ns (ss_hot) | 12.3 to 16.1 ns | schematic | A | met |
-| retention_leakage: sleep current, 125 C, tt (stretch) | at most 0.5 uA | 0.019 uA | | schematic | A | met |
-| logic_bench, flow_violations, flow_setup_slack, flow_hold_slack | | | | trim search not written | | pending |
-| bitline_share (project): bitline part of T_SAE at code 6 | at least 75 % | 79.6 % (sf_cold) | 79.6 to 85.6 % | schematic | B | met |
-| pattern_image (project): cells off the expected image | at most 0 | 0 (tt) | | schematic | A | met |
-| wake_retention (project): cells changed across sleep, wrong reads after wake | at most 0 | 0 (every corner) | | schematic | A | met |
-| retention_flips (project): cells flipped in sleep, 125 C | at most 0 | 0 | | schematic | A | met |
+| row | limit | figure (worst corner) | range over corners | source | status |
+|---|---|---|---|---|---|
+| function_typical: checkerboard and inverse, whole circuit, tt | at least 128 bits | 128 (tt) | | schematic | met |
+| function: the same at every corner | at least 128 bits | 128 (every corner) | 128 to 128 | schematic | met |
+| read_access: clock to dout | at most 6 ns | 6.27 ns (ss_hot) | 2.33 to 6.27 ns | schematic, not extracted | not met, pending |
+| read_energy: per read at 50 MHz, tt | at most 2.5 pJ | 6.53 pJ (tt) | | schematic | not met, pending |
+| bitline_split: mean minus 5 sigma at SAE, code 6 | at least 100 mV | 306 mV (ss_hot) | 306 to 512 mV | schematic | met at code 6 |
+| tsae_spread: sigma over mean of T_SAE, code 6 | at most 6 % (stretch 3 %) | 0.52 % (ss_cold) | 0.26 to 0.52 % | schematic | met at code 6 |
+| model_agreement: model against transistors | at most 15 % | | | model not written | pending |
+| sa_offset: offset sigma, 30 samples | at most 15 mV | 6.34 mV (ff_cold) | 5.49 to 6.34 mV | schematic | met |
+| wake_up: header enable to the first correct read | at most 20 ns | 16.1 ns (ss_hot) | 12.3 to 16.1 ns | schematic | met |
+| retention_leakage: sleep current, 125 C, tt (stretch) | at most 0.5 uA | 0.019 uA | | schematic | met |
+| logic_bench, flow_violations, flow_setup_slack, flow_hold_slack | | | | trim search not written | pending |
+| bitline_share (project): bitline part of T_SAE at code 6 | at least 75 % | 79.6 % (sf_cold) | 79.6 to 85.6 % | schematic | met |
+| pattern_image (project): cells off the expected image | at most 0 | 0 (tt) | | schematic | met |
+| wake_retention (project): cells changed across sleep, wrong reads after wake | at most 0 | 0 (every corner) | | schematic | met |
+| retention_flips (project): cells flipped in sleep, 125 C | at most 0 | 0 | | schematic | met |
 
 The trim rows are judged at the fixed code 6 until the trim search exists. At tt, T_SAE at code 6
 is 2.3 ns with a split of about 400 mV. The header's own current in sleep is 0.0063 uA of the
@@ -97,8 +96,9 @@ the wordline clamps release and the reset releases last, so an access needs a ne
 
 T_SAE = t_gates + 2 C_RBL dV_trip / (n I_cell). The cell's pass gates are 2 um long in the bitcell
 and the replica cell alike, and every bitline and sub-bitline carries the same kit MIM capacitor
-(6 um x 6 um), so C_BL/I_cell is near 4 ns at ss_cold and the bitline part of T_SAE is at least
-three times the gate part at code 6.
+(6 um x 6 um). A data bitline then falls at about 0.16 V/ns at ss_cold (about 6 ns per volt,
+where the plan assumed 4), and the bitline part of T_SAE is 80 to 86 % of it at code 6, more than
+three times the gate part.
 
 ## Building and testing
 
@@ -149,12 +149,13 @@ for the slow corners.
 | pattern | 5 | 15.4 min (ss_cold 15.5, sf_cold 15.0) | 45 |
 | read | 5 | 1.8 min | 10 |
 | wake | 5 | 2.4 min | 10 |
-| trim | 10 (2 samples a corner) | 1.6 min (run B) | 12 |
+| trim | 10 (2 samples a corner) | 1.6 min | 12 |
 | offset | 150 (30 samples a corner) | 0.12 min | 2 |
 | retention | 1 (125 C) | 0.7 min | 5 |
 
-That is about 150 CPU minutes. Run A took 28 minutes on 8 cores (157 CPU minutes), with the
-pattern runs at 16 to 22 minutes each under that load.
+That is about 150 CPU minutes. The CI run named above took 17 minutes on 8 cores (122 CPU
+minutes), and an earlier whole run under a heavier load took 28 minutes, with pattern runs of 16
+to 22 minutes each.
 
 ## Repository
 
