@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it: headroom
+Before any circuit was drawn, the plan was read against the specification by working concrete cases through it: headroom
 and timing at the worst corner, the control's sequences, the power modes, and the CPU time of the
 longest run. A second reading added five cases about the benches and the power modes. This table
 keeps every fault that held, what we changed, and the test or run that covers it. "Exists" says
