@@ -8,3 +8,5 @@ The reset now also clears the dout latch (an nfet on its set side), so dout read
 until the first read. The wake bench reads a word of all ones first, so every bit rises. This
 adds a reset port to dout_latch that the plan's block table does not list. It also gives the
 microcontroller a defined dout after wake.
+
+This was seen in the first wake run, `signoff sim signoff/arntrack.toml wake --corner tt` on 2026-12-23.

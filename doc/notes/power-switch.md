@@ -52,3 +52,7 @@ The retention testbench (scripts/gen_retention.py) holds wake low and starts the
 | ff, 125 C, 1.98 V | 0.067 uA | 0.032 uA | 0 |
 
 The limit is 0.5 uA at tt and 125 C. The cells, the always-on logic and the clamps take 0.0125 uA together.
+
+## Runs
+
+The sequence, drop and ramp tables come from scratch decks of the power switch alone, run on 2026-12-23 outside CI. The retention figures come from `signoff sim signoff/arntrack.toml retention --corner tt` (and `--corner ff_cold`, both at 125 C) the same day; the tt figure is the same in the CI run that the README names.

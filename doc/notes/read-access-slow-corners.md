@@ -1,7 +1,7 @@
 # Read access at the slow corners
 
 The read bench on the schematic gives 3.8 ns at tt, 5.8 ns at ss_cold and 6.3 ns at ss_hot,
-against the specification's 6 ns (whole sign-off run of 2026-12-23, trim code 6). The plan's
+against the specification's 6 ns (the CI run that the README names, trim code 6). The plan's
 budget gave 4.0 ns at the slow corners, with 1.6 ns for T_SAE.
 
 T_SAE at code 6 is 3.5 ns at ss_cold and 4.2 ns at ss_hot in the trim bench, because the

@@ -1,6 +1,6 @@
 # Read energy above the limit
 
-The read bench at tt gives 6.6 pJ per read at 50 MHz against the specification's 2.5 pJ. The
+The read bench at tt gives 6.53 pJ per read at 50 MHz (the CI run that the README names) against the specification's 2.5 pJ. The
 supply current of one read shows about 0.8 pC at the clock edge (clock buffers, twelve
 flip-flops, predecoders and one wordline of about 250 fF) and about 2.3 pC after SAE, when the
 bitlines, both replica sub-bitlines and the replica wordline are restored.
@@ -13,3 +13,5 @@ replica's two sub-bitlines swing fully and its wordline copy is as heavy as a da
 This is not fixed yet. The ways we see are a faster trimmed code at the typical corner, a
 smaller bitline capacitor together with a weaker cell (the same C_BL/I_cell at less charge), and
 a smaller swing on the replica sub-bitlines. The row stays in `signoff/pending` with the measured figure.
+
+The charge split comes from a scratch rerun of the read deck at tt with every node saved, on 2026-12-23.

@@ -9,3 +9,5 @@ The sense inverter's own output still rises slowly, because its pfet starts near
 ## Fix
 
 The stage inverter drives the stage-2 wordline directly again, so that its rise follows the rbl1 slope. The slow reset that a weak-nfet inverter would give is handled by a clear in precharge (see the note on the stage-2 wordline clear).
+
+The times here come from scratch decks of the replica column, run on 2026-12-23 outside CI.

@@ -68,3 +68,7 @@ The trim bench (arntrack/trim_bench.py) writes one deck with K = 8 copies of a r
 The bitline part of a copy is the time from cell 0's wordline (wl10) crossing 50% to wlr2 crossing 50%, plus the time from wl20 crossing 50% to sa1 crossing 50%. The stage inverters' output lag on their slow inputs is therefore counted in the bitline part, and the select switches, the row driver and the SAE NAND and inverter in the gate part.
 
 A run takes about 3 minutes at tt and 4 minutes at ss_cold on one thread with two runs in parallel. Its deck, log, waveforms and a table of every copy (copies.csv) stay in the run's folder.
+
+## Runs
+
+The trim bench figures come from `signoff sim signoff/arntrack.toml trim --corner C --samples 2` on 2026-12-23, the same as in the CI run that the README names. Switching points, wordline times and restore times come from scratch decks of two copies (seed 1), run the same day outside CI.

@@ -9,3 +9,5 @@ The stage inverter (n 1.5/0.35, p 3/0.35) had its threshold at 0.73 V at tt and 
 ## Fix
 
 The stage inverter and the SAE driver's first gate are now a weak long nfet (0.42/1.2) against a wide pfet (6/0.15). Their threshold sits near vdd - |Vtp| (1.06 V at tt, 0.77 V at ss_cold), which is as high as a CMOS gate on this kit allows, and the wide pfet turns on harder as the sub-bitline falls. The select nfets are 1.5 um and the select pfets 2 um. The SAE NAND and output stage were sized up (3.4 um NAND, 6/12 um output inverter). The replica wordline load was cut to twelve idle gates so that wlr1 still crosses 50% with a data wordline. T_SAE at code 6 fell to 2.31 ns at tt and about 3.5 ns at ss_cold, with the bitline share at 81% or more at every corner.
+
+The times here come from scratch decks of the replica column, run on 2026-12-23 outside CI.

@@ -9,3 +9,5 @@ A plain clear nfet on the output, gated by the precharge complement, fights the 
 ## Fix
 
 Each stage gate got a 12 um series pfet, gated by the precharge complement, between vddp and its signal pfet, and a 1 um clear nfet on the output. In precharge the series pfet opens before the clear closes, so nothing fights. At ss_cold wlr2 and SAE now fall 0.46 ns after pre_b. The series pfet cost about 0.15 ns of T_SAE at ss_cold and left the bitline share unchanged.
+
+The times here come from scratch decks of the replica column, run on 2026-12-23 outside CI.

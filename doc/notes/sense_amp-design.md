@@ -54,3 +54,7 @@ Resolve time, from SAE at 50% to |q - qb| = vdd/2, without mismatch:
 | ff_cold | 0.18 to 0.19 ns | 0.29 ns | 0.16 ns |
 
 The held cases use the offset bench's shape. In the read case, one bitline stays at vddp and the other falls at 250 mV/ns until SAE. There the input node sees 88% of the bitline split at tt, 86% at ss_cold, 84% at ss_hot and 90% at ff_cold, because the mux and isolation pfets lag a moving bitline. The trim model should compare the required split against that share, not against the full bitline split.
+
+## Runs
+
+The offset figures come from `signoff sim signoff/arntrack.toml offset --corner C --samples 30` at each corner on 2026-12-23, and they are the same as in the CI run that the README names. The resolve times come from scratch decks of one sense amplifier without mismatch, run the same day outside CI.

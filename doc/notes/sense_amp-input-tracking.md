@@ -9,3 +9,5 @@ The 0.84 um isolation pfets were in series with the 1 um mux read pfet, and toge
 ## Fix
 
 The isolation pfets are now 2 um and the hold capacitors 1 um2 each, still enough to keep the pair well above threshold when the tail fires. The inputs now see 86% of the split at ss_cold, 88% at tt and 84% at ss_hot. What is left is mostly the mux read pfet, which is not part of this block.
+
+The shares here come from scratch decks of the mux and sense amplifier at ss_cold, run on 2026-12-23 outside CI.

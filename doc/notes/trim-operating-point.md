@@ -11,3 +11,5 @@ edge so that every other node settles. From `uic` the start node passes vdd/2 fo
 picoseconds at t = 0, so the bench looks for the start edge only after precharge ends. A test in
 the project's own tests feeds such a glitch and checks that T_SAE is unchanged. T_SAE at tt moved
 from 2.311 ns to 2.308 ns, and a run takes about 1.6 minutes at every corner.
+
+The runs are the whole sign-off run and `signoff sim signoff/arntrack.toml trim --corner C --samples 2` at each corner, both on 2026-12-23.
