@@ -6,8 +6,8 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-GENERATED := macro/array.spice macro/row_decoder.spice macro/arntrack.spice \
-	benches/pattern.sp benches/read.sp benches/wake.sp benches/retention.sp
+GENERATED := macro/array.spice macro/row_decoder.spice macro/arntrack.spice macro/arntrack_metered.spice \
+	benches/pattern.sp benches/read.sp benches/wake.sp benches/retention.sp benches/cell.sp
 
 .PHONY: all build checkerboard test pytest signoff clean
 
@@ -24,6 +24,7 @@ build: $(PY)
 	$(PY) scripts/gen_read.py benches/read.sp
 	$(PY) scripts/gen_wake.py benches/wake.sp
 	$(PY) scripts/gen_retention.py benches/retention.sp
+	$(PY) scripts/gen_cell.py benches/cell.sp
 
 # the whole-circuit checkerboard and its inverse at the typical corner
 checkerboard: build

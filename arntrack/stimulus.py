@@ -57,7 +57,9 @@ class Sequencer:
         return self.first_edge_ns + index * self.period_ns
 
     def access(self, kind, address, value=0, clock=True):
-        """Queue one cycle (kind read, write or idle) and return its rising-edge time."""
+        """Queue one cycle (kind read, write or idle) and return its rising-edge time. A read
+        drives din to the inverse of the word it expects, so that a write leaking into the read
+        shows in the data."""
         index = self.count
         edge = self.edge(index)
         change = edge - self.period_ns + self.hold_ns if index else edge - self.period_ns / 2
@@ -65,8 +67,9 @@ class Sequencer:
         self.pins["we"].set(change, 1 if kind == "write" else 0)
         for bit in range(6):
             self.pins[f"a{bit}"].set(change, (address >> bit) & 1)
+        driven = value ^ 0b1111 if kind == "read" else value
         for bit in range(4):
-            self.pins[f"din{bit}"].set(change, (value >> bit) & 1)
+            self.pins[f"din{bit}"].set(change, (driven >> bit) & 1)
         if clock:
             self.pins["clk"].set(edge, 1)
             self.pins["clk"].set(edge + self.period_ns / 2, 0)
@@ -74,17 +77,19 @@ class Sequencer:
         return edge
 
 
-def includes():
+def includes(metered=False):
+    top = "arntrack_metered" if metered else "arntrack"
     return [".include $ROOT/macro/bench.spice",
             ".include $ROOT/macro/array.spice",
             ".include $ROOT/macro/row_decoder.spice",
-            ".include $ROOT/macro/arntrack.spice"]
+            f".include $ROOT/macro/{top}.spice"]
 
 
-def macro_lines(supply="vdd", bench_supply="vdd"):
+def macro_lines(supply="vdd", bench_supply="vdd", metered=False):
     """The macro under test, its dout pins loaded by kit inverters and 10 fF of wire."""
+    top = "arntrack_metered" if metered else "arntrack"
     lines = ["xdut clk cs we a0 a1 a2 a3 a4 a5 din0 din1 din2 din3 dout0 dout1 dout2 dout3",
-             f"+ trim0 trim1 trim2 wake {supply} 0 arntrack"]
+             f"+ trim0 trim1 trim2 wake {supply} 0 {top}"]
     lines += [f"xload{bit} dout{bit} {bench_supply} 0 bench_load" for bit in range(4)]
     return lines
 

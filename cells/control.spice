@@ -6,6 +6,12 @@ XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 XP y a vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends control_inv
 
+* buffer inverter for nets of 15 to 30 fF
+.subckt control_inv2 a y vddp vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP y a vddp vddp sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends control_inv2
+
 * buffer inverter for nets of 50 to 100 fF
 .subckt control_inv4 a y vddp vss
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -72,7 +78,7 @@ xout s2 q vddp vss control_inv
 .ends control_dffr
 
 .subckt control clk cs we a0 a1 a2 a3 a4 a5 din0 din1 din2 din3 reset sae pdc0 pdc1 pdc2 pdc3
-+ ca0 ca1 ra0 ra1 ra2 ra3 dq0 dq1 dq2 dq3 wl_en start pre_b wr_en
++ ca0 ca1 ra0 ra1 ra2 ra3 dq0 dq1 dq2 dq3 wl_en start pre_b pre_b0 pre_b1 pre_b2 pre_b3 wr_en
 + sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 capture vddp vss
 
 * clock buffer, about 80 fF of flip-flop gates on each phase
@@ -132,17 +138,28 @@ xad3 actd2 actd3 vddp vss control_inv
 xad4 actd3 actd vddp vss control_inv
 xsaeb sae saeb vddp vss control_inv
 
-* wordline enable to 16 NAND3 inputs, about 90 fF with wire
+* wordline enable to the four column selects, about 20 fF with wire
 xwle act actd saeb wl_enb vddp vss control_nand3
-xwlo wl_enb wl_en vddp vss control_inv4
+xwlo wl_enb wl_en vddp vss control_inv2
 
 * replica start on reads only, a gate for gate copy of the wordline enable
 xsta rd actd saeb startb vddp vss control_nand3
 xsto startb start vddp vss control_inv
 
-* precharge off while an access or its wordline is active, 18 precharge cells and wire
+* precharge off while an access or its wordline is active: pre_b to the replica column
 xpr1 act wl_en prepb vddp vss control_nor2
-xpr2 prepb pre_b vddp vss control_inv4
+xpr2 prepb pre_b vddp vss control_inv2
+
+* Only the addressed mux position leaves precharge, since no other word's wordline opens.
+* Each line carries four precharge cells and its wire, about 35 fF.
+xpp0 pre_b pdc0 pre_b0b vddp vss control_nand2
+xpp1 pre_b pdc1 pre_b1b vddp vss control_nand2
+xpp2 pre_b pdc2 pre_b2b vddp vss control_nand2
+xpp3 pre_b pdc3 pre_b3b vddp vss control_nand2
+xpo0 pre_b0b pre_b0 vddp vss control_inv2
+xpo1 pre_b1b pre_b1 vddp vss control_inv2
+xpo2 pre_b2b pre_b2 vddp vss control_inv2
+xpo3 pre_b3b pre_b3 vddp vss control_inv2
 
 * write enable: the data lines and write pair follow the delayed window
 xwe1 wr ckd actd wr_enb vddp vss control_nand3

@@ -44,7 +44,7 @@ XD3P3 d3s d3x vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2
 XD3N3 d3s d3x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * clamp NAND
-* 2 um pfet raises 17 clamp gates and 20 fF of wire within 0.4 ns of wake falling
+* 2 um pfet raises 65 clamp gates, the discharge nfet and 20 fF of wire within 0.5 ns of wake falling
 XCP1 clamp w vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * only holds the clamp, since w always falls first
 XCP2 clamp d1s vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -68,6 +68,13 @@ XGP2 hg d3s ng vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XGN1 hg w vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * only holds the gate low through the turn-off delay
 XGN2 hg d3s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* vddp discharge
+* Pulls the gated rail to ground while the clamps hold, so every sleep ends from the same decayed
+* state. Without it vddp floats at 0.4 V after power-up at tt and stays above 1 V through a short
+* sleep. The header beats 1 um by a wide margin, so vddp still reaches 95 % before the clamps
+* release on wake.
+XDIS vddp clamp vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * header
 * 30 fingers of 10 um, 17 ohm at ss_cold, so 34 mV at a 2 mA read peak and 6.5 nA off at 125 C

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out benches/wake.sp: power-up, writes, sleep, and the first read after wake."""
+"""Type out benches/wake.sp: power-up, a wake from decayed vddp, writes, sleep and a second wake."""
 import pathlib
 import sys
 
@@ -11,15 +11,17 @@ PERIOD_NS = 20.0
 RAMP_START_NS = 1.0
 RAMP_NS = 5.0
 FIRST_WAKE_NS = 15.0
-SLEEP_NS = 95.0
 SLEEP_LENGTH_NS = 5000.0
-CLOCK_HIGH_IN_SLEEP_NS = 200.0
+CLOCK_HIGH_IN_SLEEP_NS = 100.0
 
 # the datasheet's t_wake: wake rising to the first clock edge
 T_WAKE_NS = 10.0
 CLOCK_LOW_AFTER_WAKE_NS = 4.0
 
-# accesses before sleep, one per period from t_wake after the first wake
+# The first wake comes straight after the vdd ramp, with the array holding its power-up image.
+# The second follows writes and a sleep with clk high. Both start with vddp and the bitlines
+# discharged, as the power switch leaves them in sleep.
+WAKE_ADDRESSES = (wake_check.FIRST_WAKE_ADDRESS, wake_check.SECOND_WAKE_ADDRESS)
 BEFORE = [("write", wake_check.FIRST_ADDRESS, wake_check.FIRST_VALUE),
           ("write", wake_check.SECOND_ADDRESS, wake_check.SECOND_VALUE),
           ("read", wake_check.FIRST_ADDRESS, wake_check.FIRST_VALUE)]
@@ -27,6 +29,7 @@ BEFORE = [("write", wake_check.FIRST_ADDRESS, wake_check.FIRST_VALUE),
 # a write that the control must ignore: clk is high and these inputs are set as wake rises
 STRAY_ADDRESS = 42
 STRAY_VALUE = 0b0110
+STRAY_SETUP_NS = 5.0
 
 
 def set_inputs(pins, time_ns, kind, address, value):
@@ -38,44 +41,58 @@ def set_inputs(pins, time_ns, kind, address, value):
         pins[f"din{bit}"].set(time_ns, (value >> bit) & 1)
 
 
+def wake_with_clock_high(pins, wake, wake_ns, reads):
+    """wake rises with clk high and a stray write on the pins; clk falls after the reset has
+    released, then one read per period from t_wake. Returns the read edges."""
+    wake.set(wake_ns, 1)
+    pins["clk"].set(wake_ns + CLOCK_LOW_AFTER_WAKE_NS, 0)
+    edges = [wake_ns + T_WAKE_NS + index * PERIOD_NS for index in range(len(reads))]
+    setup = wake_ns + CLOCK_LOW_AFTER_WAKE_NS + 0.5
+    for (address, value), edge in zip(reads, edges):
+        # din carries the inverse of the expected word, so a leaking write shows
+        set_inputs(pins, setup, "read", address, value ^ 0b1111)
+        pins["clk"].set(edge, 1)
+        pins["clk"].set(edge + PERIOD_NS / 2, 0)
+        setup = edge + 0.3
+    set_inputs(pins, setup, "idle", 0, 0)
+    return edges
+
+
 def deck():
     pins = {pin: stimulus.Waveform() for pin in stimulus.PINS}
     wake = stimulus.Waveform()
 
-    # first wake and the writes before sleep
-    wake.set(FIRST_WAKE_NS, 1)
-    edge = FIRST_WAKE_NS + T_WAKE_NS
-    for index, (kind, address, value) in enumerate(BEFORE):
-        set_inputs(pins, edge - PERIOD_NS / 2 if index == 0 else edge - PERIOD_NS + 0.3,
-                   kind, address, value)
+    # power-up with wake low, clk high and a write set up, then the first wake
+    set_inputs(pins, STRAY_SETUP_NS, "write", STRAY_ADDRESS, STRAY_VALUE)
+    pins["clk"].set(STRAY_SETUP_NS + 1.0, 1)
+    reads = [(address, wake_check.power_up_word(address)) for address in WAKE_ADDRESSES]
+    first_edges = wake_with_clock_high(pins, wake, FIRST_WAKE_NS, reads)
+
+    # writes and a read before the sleep
+    edge = first_edges[-1] + PERIOD_NS
+    for kind, address, value in BEFORE:
+        driven = value ^ 0b1111 if kind == "read" else value
+        set_inputs(pins, edge - PERIOD_NS + 0.3, kind, address, driven)
         pins["clk"].set(edge, 1)
         pins["clk"].set(edge + PERIOD_NS / 2, 0)
         edge += PERIOD_NS
-    before_ns = SLEEP_NS - 1.0
+    set_inputs(pins, edge - PERIOD_NS + 0.3, "idle", 0, 0)
+    sleep_ns = edge
+    wake.set(sleep_ns, 0)
 
-    # sleep, with clk raised and a write set up on the pins
-    wake.set(SLEEP_NS, 0)
-    set_inputs(pins, CLOCK_HIGH_IN_SLEEP_NS - 5.0, "write", STRAY_ADDRESS, STRAY_VALUE)
-    pins["clk"].set(CLOCK_HIGH_IN_SLEEP_NS, 1)
-    wake_ns = SLEEP_NS + SLEEP_LENGTH_NS
-    wake.set(wake_ns, 1)
-
-    # clk falls only after the reset has released, then the reads
-    pins["clk"].set(wake_ns + CLOCK_LOW_AFTER_WAKE_NS, 0)
-    set_inputs(pins, wake_ns + CLOCK_LOW_AFTER_WAKE_NS + 0.5, "read",
-               wake_check.FIRST_ADDRESS, 0)
-    first = wake_ns + T_WAKE_NS
-    second = first + PERIOD_NS
-    for number, edge in enumerate((first, second)):
-        pins["clk"].set(edge, 1)
-        pins["clk"].set(edge + PERIOD_NS / 2, 0)
-        if number == 0:
-            set_inputs(pins, edge + 0.3, "read", wake_check.SECOND_ADDRESS, 0)
-    set_inputs(pins, second + 0.3, "idle", 0, 0)
-    end_ns = second + PERIOD_NS
+    # short sleep with clk raised and a write set up, then the second wake
+    set_inputs(pins, sleep_ns + CLOCK_HIGH_IN_SLEEP_NS - STRAY_SETUP_NS, "write",
+               STRAY_ADDRESS, STRAY_VALUE)
+    pins["clk"].set(sleep_ns + CLOCK_HIGH_IN_SLEEP_NS, 1)
+    second_wake_ns = sleep_ns + SLEEP_LENGTH_NS
+    second_edges = wake_with_clock_high(
+        pins, wake, second_wake_ns,
+        [(wake_check.FIRST_ADDRESS, wake_check.FIRST_VALUE),
+         (wake_check.SECOND_ADDRESS, wake_check.SECOND_VALUE)])
+    end_ns = second_edges[-1] + PERIOD_NS
 
     lines = [
-        "arntrack wake: write, sleep with clk high, wake and read at t_wake",
+        "arntrack wake: power-up and a long sleep, writes, a short sleep with clk high, reads at t_wake",
         "* Generated by scripts/gen_wake.py; edit the script, not this file.",
         *stimulus.includes(),
         "",
@@ -95,30 +112,40 @@ def deck():
     lines += ["", "* power-up imbalance of the array"]
     lines += stimulus.image_ic_lines(pattern.initial_image(), high="0.1")
 
-    lines += ["", "* header enable to the first read's dout"]
+    lines += ["", "* header enable to the first read's dout, at both wakes"]
     names = []
-    for bit in range(4):
-        name = f"wake_{bit}"
-        names.append(name)
-        lines.append(f".meas tran {name} trig v(wake) val={{vdd/2}} rise=1 td={wake_ns - 1:.3f}n "
-                     f"targ v(dout{bit}) val={{vdd/2}} rise=1 td={wake_ns:.3f}n")
+    for number, wake_ns in enumerate((FIRST_WAKE_NS, second_wake_ns)):
+        for bit in range(4):
+            name = f"wake_{number}_{bit}"
+            names.append(name)
+            lines.append(f".meas tran {name} trig v(wake) val={{vdd/2}} rise=1 td={wake_ns - 1:.3f}n "
+                         f"targ v(dout{bit}) val={{vdd/2}} rise=1 td={wake_ns:.3f}n")
     lines.append(stimulus.worst_meas("wake_ns", names))
-    lines.append(f".meas tran vddp_asleep find v(xdut.vddp) at={wake_ns - 1:.3f}n")
 
-    lines += ["", "* read data after wake"]
-    for number, edge in enumerate((first, second)):
+    lines += ["", "* decay of the periphery as each wake starts"]
+    for number, wake_ns in enumerate((FIRST_WAKE_NS, second_wake_ns)):
+        lines.append(f".meas tran vddp_{number} find v(xdut.vddp) at={wake_ns - 0.5:.3f}n")
+        lines.append(f".meas tran bitline_{number} find v(xdut.bl0) at={wake_ns - 0.5:.3f}n")
+    lines.append(".meas tran asleep_vddp_v param='max(vddp_0,vddp_1)'")
+    lines.append(".meas tran asleep_bitline_v param='max(bitline_0,bitline_1)'")
+
+    lines += ["", "* read data after each wake"]
+    for number, edge in enumerate(first_edges + second_edges):
         for bit in range(4):
             lines.append(f".meas tran read_{number}_{bit} find v(dout{bit}) "
                          f"at={edge + PERIOD_NS - 0.5:.3f}n")
 
-    lines += ["", "* array before sleep and after the reads"]
-    for label, at in (("before", before_ns), ("after", end_ns - 0.5)):
-        for row in range(pattern.ROWS):
-            for column in range(pattern.COLUMNS):
-                lines.append(f".meas tran {label}_{row}_{column} "
-                             f"find v({stimulus.cell_node(row, column)}) at={at:.3f}n")
+    lines += ["", "* array before each wake and after its reads"]
+    windows = [(FIRST_WAKE_NS - 0.5, first_edges[-1] + PERIOD_NS - 0.5),
+               (sleep_ns - 1.0, end_ns - 0.5)]
+    for window, (before_ns, after_ns) in enumerate(windows):
+        for label, at in (("before", before_ns), ("after", after_ns)):
+            for row in range(pattern.ROWS):
+                for column in range(pattern.COLUMNS):
+                    lines.append(f".meas tran {label}_{window}_{row}_{column} "
+                                 f"find v({stimulus.cell_node(row, column)}) at={at:.3f}n")
 
-    saved = ["v(wake)", "v(xdut.vddp)"] + [f"v(dout{bit})" for bit in range(4)]
+    saved = ["v(wake)", "v(xdut.vddp)", "v(xdut.bl0)"] + [f"v(dout{bit})" for bit in range(4)]
     saved += [f"v({stimulus.cell_node(row, column)})"
               for row in range(pattern.ROWS) for column in range(pattern.COLUMNS)]
     lines += [
