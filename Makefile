@@ -9,7 +9,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 GENERATED := macro/array.spice macro/row_decoder.spice macro/arntrack.spice macro/arntrack_metered.spice \
 	benches/pattern.sp benches/read.sp benches/wake.sp benches/retention.sp benches/cell.sp
 
-.PHONY: all build checkerboard test pytest signoff clean
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+REPLICA_SCHEMATIC := cells/replica_column.spice cells/replica_cell.spice
+
+.PHONY: all build layout png checkerboard test pytest signoff clean
 
 all: checkerboard
 
@@ -17,7 +20,7 @@ $(PY):
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet numpy scipy pytest
 
-build: $(PY)
+build: $(PY) layout
 	$(PY) scripts/gen_array.py macro/array.spice
 	$(PY) scripts/gen_macro.py
 	$(PY) scripts/gen_pattern.py benches/pattern.sp
@@ -25,6 +28,16 @@ build: $(PY)
 	$(PY) scripts/gen_wake.py benches/wake.sp
 	$(PY) scripts/gen_retention.py benches/retention.sp
 	$(PY) scripts/gen_cell.py benches/cell.sp
+
+layout: build/gds/replica_column.gds
+
+build/gds/replica_column.gds: layout/replica_column.tcl $(REPLICA_SCHEMATIC)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) < layout/replica_column.tcl
+
+png: doc/replica_column.png
+
+doc/replica_column.png: build/gds/replica_column.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
 
 # the whole-circuit checkerboard and its inverse at the typical corner
 checkerboard: build

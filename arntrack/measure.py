@@ -137,3 +137,31 @@ def read_raw(path):
     if not np.all(np.isfinite(table)):
         raise MeasureError("raw file holds a non-finite value")
     return {name: table[:, column].copy() for column, name in enumerate(names)}
+
+
+def fit_inverse(counts, values):
+    """Least-squares a and b of value = a + b / count."""
+    counts = _values(counts, 2)
+    values = _values(values, 2)
+    if counts.size != values.size:
+        raise MeasureError("counts and values differ in length")
+    if np.any(counts <= 0):
+        raise MeasureError("counts must be positive")
+    inverse = 1.0 / counts
+    if np.ptp(inverse) == 0:
+        raise MeasureError("a fit needs two different counts")
+    design = np.column_stack([np.ones_like(inverse), inverse])
+    (a, b), *_ = np.linalg.lstsq(design, values, rcond=None)
+    return float(a), float(b)
+
+
+def charge(time, current, start, stop):
+    """Integral of current from start to stop, trapezoidal, with the ends interpolated."""
+    time, current = _trace(time, current)
+    if not start < stop:
+        raise MeasureError("the window must have stop after start")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([value_at(time, current, start)], current[inside],
+                             [value_at(time, current, stop)]))
+    return float(np.trapezoid(values, points))

@@ -21,6 +21,7 @@ START_NS = 3.3
 STEP_NS = 0.01
 
 ROWS = 16
+WORD_BITS = 4
 SENSE_AMPS_PER_SAE = 4
 
 
@@ -36,16 +37,26 @@ def array_loads():
 def data_column():
     mim_um, bitline_wire_ff, wordline_wire_ff = array_loads()
     lines = [
-        "* one data column: selected row, bitline pair with the array's load, precharge,",
-        "* mux position 0, write driver at rest, sense amplifier",
+        "* one data column: column select and local wordline driver, bitline pair with the",
+        "* array's load, precharge, mux position 0, write driver at rest, sense amplifier",
         ".subckt trim_data_column start pre_b reset sae lo hi vdd vss",
-        "xwd vdd vdd start wl reset vdd vss wordline_driver",
-        f"cwl wl vss {wordline_wire_ff}f",
-        "xsel bl blb wl vdd vss bitcell",
+        "xcs vdd start pc vdd vss column_select",
+        "xwd vdd vdd pc wl reset vdd vss wordline_driver",
+        "xcpc pc vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1",
     ]
 
-    # the rest of the selected row loads the wordline from its own precharged bitlines
-    lines += [f"xrow{index} vdd vdd wl vdd vss bitcell" for index in range(1, ROWS)]
+    # pc inputs of the other fifteen wordline drivers on the column-select line
+    for index in range(1, ROWS):
+        lines += [
+            f"xln{index} vss pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15"
+            " ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+            f"xlp{index} vdd pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15"
+            " ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+        ]
+
+    # the local wordline opens one word: this cell and three more on their own bitlines
+    lines += [f"cwl wl vss {wordline_wire_ff}f", "xsel bl blb wl vdd vss bitcell"]
+    lines += [f"xrow{index} vdd vdd wl vdd vss bitcell" for index in range(1, WORD_BITS)]
 
     # the rest of the column, wordlines low
     lines += [f"xoff{index} bl blb vss vdd vss bitcell" for index in range(1, ROWS)]
@@ -77,6 +88,7 @@ def initial_conditions(copy, vdd):
         nodes.append(f"v(xr{copy}.{node})={vdd}")
     for index in range(1, ROWS):
         nodes += [f"v({column}.xoff{index}.q)={vdd}", f"v({column}.xoff{index}.qb)=0"]
+    for index in range(1, WORD_BITS):
         nodes += [f"v({column}.xrow{index}.q)=0", f"v({column}.xrow{index}.qb)={vdd}"]
     return ".ic " + " ".join(nodes)
 
@@ -86,10 +98,9 @@ def probes(copy):
     return {
         "start": f"start{copy}",
         "sae": f"sae{copy}",
-        "wl1": f"{replica}.wl10",
-        "switch1": f"{replica}.wlr2",
-        "wl2": f"{replica}.wl20",
-        "switch2": f"{replica}.sa1",
+        "wl1": f"{replica}.wlr1",
+        "wl2": f"{replica}.wlr2",
+        "trip2": f"{replica}.x2",
         "bl": f"xd{copy}.bl",
         "blb": f"xd{copy}.blb",
     }
@@ -149,10 +160,10 @@ def deck(header, netlist, vdd, code=CODE, copies=COPIES):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, text, stop):
-    deck_path = folder / "trim.sp"
-    raw_path = folder / "trim.raw"
-    log_path = folder / "trim.log"
+def simulate(folder, text, stop, name="trim"):
+    deck_path = folder / f"{name}.sp"
+    raw_path = folder / f"{name}.raw"
+    log_path = folder / f"{name}.log"
     deck_path.write_text(text)
     raw_path.unlink(missing_ok=True)
     with open(log_path, "w") as log:
@@ -187,13 +198,13 @@ def copy_timing(waves, copy, vdd):
     t_start = measure.crossing(time, wave("start"), half, "rise", after=PRECHARGE_END_NS * 1e-9)
     t_sae = measure.crossing(time, wave("sae"), half, "rise", after=t_start)
     t_wl1 = measure.crossing(time, wave("wl1"), half, "rise", after=t_start)
-    t_switch1 = measure.crossing(time, wave("switch1"), half, "rise", after=t_wl1)
     t_wl2 = measure.crossing(time, wave("wl2"), half, "rise", after=t_wl1)
-    t_switch2 = measure.crossing(time, wave("switch2"), half, "rise", after=t_wl2)
-    if not t_switch1 < t_switch2 < t_sae:
+    t_trip2 = measure.crossing(time, wave("trip2"), half, "rise", after=t_wl2)
+    if not t_trip2 < t_sae:
         raise measure.MeasureError(f"copy {copy}: stage events out of order")
     tsae = t_sae - t_start
-    bitline = (t_switch1 - t_wl1) + (t_switch2 - t_wl2)
+    # stage 1's handover is inside the bitline part
+    bitline = t_trip2 - t_wl1
     split = measure.split(time, wave("blb"), wave("bl"), t_sae)
     return {"copy": copy, "tsae": tsae, "bitline": bitline, "gates": tsae - bitline, "split": split}
 

@@ -2,12 +2,13 @@ sense amplifier offset: staircase search on the bitline split
 
 .include $ROOT/macro/bench.spice
 
-.param tcycle=3n drop=0.2 span=0.05 step=1m
+.param tcycle=3n drop=0.2 span=0.15 step=3m
 
 vsupply vddp 0 {vdd}
 
 * read shape: both bitlines fall 200 mV from vddp and split by the staircase,
-* which climbs from -50 mV to +50 mV in 1 mV steps, one step a cycle
+* which climbs from -150 mV to +150 mV in 3 mV steps, one step a cycle. The wide span keeps a
+* badly matched amplifier measurable, so it fails the row rather than voiding the run.
 vramp ramp 0 pulse(0 1 0.2n 0.8n 0.2n 1.8n {tcycle})
 bstair stair 0 v = {step}*floor(time/{tcycle}) - {span}
 bbl blsrc 0 v = {vdd} - v(ramp)*({drop} - 0.5*v(stair))

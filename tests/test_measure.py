@@ -172,7 +172,7 @@ def test_missing_or_text_raw_file_raises(tmp_path):
 # the trim bench's reading of one copy
 
 VDD = 1.8
-EVENTS_NS = {"start": 4.0, "wl1": 4.2, "switch1": 5.0, "wl2": 5.1, "switch2": 5.9, "sae": 6.0}
+EVENTS_NS = {"start": 4.0, "wl1": 4.2, "wl2": 5.1, "trip2": 5.9, "sae": 6.0}
 
 
 def copy_waves(copy=0, bl_at_sae=1.5):
@@ -191,8 +191,8 @@ def copy_waves(copy=0, bl_at_sae=1.5):
 def test_copy_timing_reads_tsae_bitline_part_and_split():
     row = trim_bench.copy_timing(copy_waves(), 0, VDD)
     assert row["tsae"] == pytest.approx(2.0e-9, abs=1e-12)
-    assert row["bitline"] == pytest.approx((2.0 - 1.2 + 2.9 - 2.1) * 1e-9, abs=1e-12)
-    assert row["gates"] == pytest.approx(0.4e-9, abs=1e-12)
+    assert row["bitline"] == pytest.approx((5.9 - 4.2) * 1e-9, abs=1e-12)
+    assert row["gates"] == pytest.approx(0.3e-9, abs=1e-12)
     assert row["split"] == pytest.approx(0.3, abs=1e-3)
 
 

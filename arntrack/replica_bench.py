@@ -1,0 +1,176 @@
+"""Replica bench: eight replica columns at codes 0 to 7, no mismatch, one read and precharge each.
+
+The bench-defined bitline part of T_SAE runs from stage 1's wordline (wlr1) at 50% to the output
+of stage 2's tripping gate (x2) at 50%. Stage 1's handover (tripping gate, NAND and the buffer
+that raises wlr2) is inside it, as it was in the first build's definition."""
+import os
+import pathlib
+import sys
+
+from arntrack import measure, stimulus
+from arntrack.trim_bench import simulate
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CODES = range(8)
+ENERGY_CODE = 6
+SHARE_CODE = 6
+SENSE_AMPS_PER_SAE = 4
+
+# bench timing, ns
+RESET_END_NS = 2.0
+PRECHARGE_END_NS = 3.0
+START_NS = 3.3
+CYCLE_NS = 20.0
+PRECHARGE_LAG_NS = 0.2
+RESTORE_NS = 6.0
+STEP_NS = 0.01
+
+
+def read_ns(code):
+    """How long start stays high: long enough for SAE at code 0 at ss_hot, shorter at higher codes."""
+    return 2.0 + 24.0 / (code + 1)
+
+
+def stop_ns():
+    return max(START_NS + CYCLE_NS, START_NS + read_ns(0) + PRECHARGE_LAG_NS + RESTORE_NS)
+
+
+def probes(code):
+    replica = f"xr{code}"
+    return {
+        "start": f"start{code}",
+        "pre_b": f"pre_b{code}",
+        "sae": f"sae{code}",
+        "wl1": f"{replica}.wlr1",
+        "wl2": f"{replica}.wlr2",
+        "trip2": f"{replica}.x2",
+        "rbl1": f"{replica}.rbl1",
+        "rbl2": f"{replica}.rbl2",
+    }
+
+
+def supply(code):
+    """The replica at the energy code has its own vddp source."""
+    return "vddr" if code == ENERGY_CODE else "vdd"
+
+
+def deck(header, netlist, vdd):
+    reset = stimulus.Waveform(start=1)
+    reset.set(RESET_END_NS, 0)
+
+    lines = [
+        "arntrack replica: eight replica columns at codes 0 to 7",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'macro' / 'bench.spice'}",
+        "",
+        "vdd vdd 0 {vdd}",
+        "* own supply of the replica at the energy code",
+        "vvddr vddr 0 {vdd}",
+        "",
+    ]
+    lines += stimulus.driver_lines("reset", reset)
+
+    for code in CODES:
+        start = stimulus.Waveform()
+        start.set(START_NS, 1)
+        start.set(START_NS + read_ns(code), 0)
+        pre_b = stimulus.Waveform()
+        pre_b.set(PRECHARGE_END_NS, 1)
+        pre_b.set(START_NS + read_ns(code) + PRECHARGE_LAG_NS, 0)
+        lines += ["", f"* code {code}"]
+        for bit in range(3):
+            lines += stimulus.static_lines(f"trim{bit}_{code}", (code >> bit) & 1)
+        lines += [
+            f"v_start{code} start{code}_n 0 pwl({start.pwl()})",
+            f"v_pre_b{code} pre_b{code}_n 0 pwl({pre_b.pwl()})",
+            f"xdst{code} start{code}_n start{code} vdd 0 bench_driver",
+            f"xdpr{code} pre_b{code}_n pre_b{code} vdd 0 bench_driver",
+            f"xr{code} start{code} trim0_{code} trim1_{code} trim2_{code} reset sae{code} pre_b{code}"
+            f" {supply(code)} vdd 0 replica_column",
+        ]
+
+        # sae load: the four sense amplifiers and the control's input
+        lines += [f"xsa{code}_{index} vdd vdd sae{code} sq{code}_{index} sqb{code}_{index} vdd 0 sense_amp"
+                  for index in range(SENSE_AMPS_PER_SAE)]
+        lines.append(f"xcontrol{code} sae{code} vdd 0 bench_load")
+        lines.append(f".ic v(xr{code}.rbl1)={vdd} v(xr{code}.rbl2)={vdd}")
+
+    saved = [f"v({node})" for code in CODES for node in probes(code).values()]
+    lines += ["", ".save i(vvddr) " + " ".join(saved)]
+    lines += [f".tran {STEP_NS}n {stop_ns():.3f}n uic", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def code_timing(waves, code, vdd):
+    """T_SAE, bitline part, lowest sub-bitline and SAE fall after precharge of one code, in s and V."""
+    time = waves["time"]
+    names = probes(code)
+
+    def wave(key):
+        name = f"v({names[key]})"
+        if name not in waves:
+            raise measure.MeasureError(f"{name} not in the waveforms")
+        return waves[name]
+
+    half = vdd / 2
+    settled = PRECHARGE_END_NS * 1e-9
+    t_start = measure.crossing(time, wave("start"), half, "rise", after=settled)
+    t_wl1 = measure.crossing(time, wave("wl1"), half, "rise", after=t_start)
+    t_wl2 = measure.crossing(time, wave("wl2"), half, "rise", after=t_wl1)
+    t_trip2 = measure.crossing(time, wave("trip2"), half, "rise", after=t_wl2)
+    t_sae = measure.crossing(time, wave("sae"), half, "rise", after=t_start)
+    if not t_wl1 < t_wl2 < t_trip2 < t_sae:
+        raise measure.MeasureError(f"code {code}: stage events out of order")
+    t_pre = measure.crossing(time, wave("pre_b"), half, "fall", after=t_sae)
+    t_off = measure.crossing(time, wave("sae"), half, "fall", after=t_pre)
+
+    after = time >= settled
+    lowest = min(float(wave("rbl1")[after].min()), float(wave("rbl2")[after].min()))
+    return {"tsae": t_sae - t_start, "bitline": t_trip2 - t_wl1, "rbl_min": lowest,
+            "sae_off": t_off - t_pre, "t_start": t_start}
+
+
+def figures(rows, energy_pj):
+    """Figures from the per-code rows (keyed by code) and the energy of one cycle."""
+    codes = sorted(rows)
+    tsae = [rows[code]["tsae"] for code in codes]
+    a, b = measure.fit_inverse([code + 1 for code in codes], tsae)
+    share = rows[SHARE_CODE]
+    result = {f"tsae_code{code}_ns": 1e9 * rows[code]["tsae"] for code in codes}
+    result.update({
+        "fit_a_ns": 1e9 * a,
+        "fit_b_ns": 1e9 * b,
+        "tracking_share_pct": 100.0 * b / ((SHARE_CODE + 1) * share["tsae"]),
+        "bitline_share_pct": measure.share_pct([share["bitline"]], [share["tsae"]]),
+        "rbl_min_v": min(row["rbl_min"] for row in rows.values()),
+        "sae_off_ns": 1e9 * max(row["sae_off"] for row in rows.values()),
+        "replica_energy_pj": energy_pj,
+    })
+    return result
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
+    waves = simulate(folder, text, stop_ns(), "replica")
+    rows = {code: code_timing(waves, code, vdd) for code in CODES}
+
+    # the source's current is negative while it delivers charge
+    if "i(vvddr)" not in waves:
+        raise measure.MeasureError("i(vvddr) not in the waveforms")
+    start = rows[ENERGY_CODE]["t_start"]
+    delivered = -measure.charge(waves["time"], waves["i(vvddr)"], start, start + CYCLE_NS * 1e-9)
+    energy_pj = 1e12 * delivered * vdd
+
+    for name, value in figures(rows, energy_pj).items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, OSError, ValueError, RuntimeError) as error:
+        print(f"replica bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

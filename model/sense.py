@@ -1,0 +1,74 @@
+"""Sense timing and split of the dual replica bitline, and the production trim search."""
+import math
+
+from scipy.stats import norm
+
+CODES = range(8)
+STAGES = 2
+
+# a checkerboard and its inverse read every bit of 16 words once each way
+TESTED_BITS = 64
+
+
+def on_cells(code):
+    return code + 1
+
+
+def tsae_mean(code, gates_s, c_rbl_f, dv_trip_v, i_cell_a, stages=STAGES):
+    """T_SAE = t_gates + m * C_RBL * dV_trip / (n * I_cell)."""
+    if c_rbl_f <= 0 or dv_trip_v <= 0 or i_cell_a <= 0:
+        raise ValueError("C_RBL, dV_trip and I_cell must be positive")
+    return gates_s + stages * c_rbl_f * dv_trip_v / (on_cells(code) * i_cell_a)
+
+
+def weakest_sigmas(bits=TESTED_BITS):
+    """How many sigmas below the mean the weakest of `bits` cells sits, as the median of the
+    smallest of that many normal draws."""
+    if bits < 1:
+        raise ValueError("at least one bit is tested")
+    return -norm.ppf(1.0 - 0.5 ** (1.0 / bits))
+
+
+def weakest_split(tsae_s, wordline_s, i_cell_a, i_cell_sigma_a, c_bl_f, share, bits=TESTED_BITS):
+    """Split at SAE of the weakest tested bit: its cell discharges the bitline from the data
+    wordline's rise to SAE, and `share` of that split reaches the sense amplifier's inputs."""
+    if c_bl_f <= 0 or not 0 < share <= 1:
+        raise ValueError("C_BL must be positive and the share in (0, 1]")
+    if tsae_s <= wordline_s:
+        return 0.0
+    weakest = i_cell_a - weakest_sigmas(bits) * i_cell_sigma_a
+    return max(weakest, 0.0) * (tsae_s - wordline_s) / c_bl_f * share
+
+
+def first_passing_code(passes):
+    """One pass of the tester: from the fastest code toward slower ones until a code passes.
+    Returns (code, valid); the step stops at 0 and never wraps."""
+    for code in reversed(CODES):
+        if passes(code):
+            return code, True
+    return 0, False
+
+
+def final_code(cold, hot, slowest_fast_enough):
+    """The final trim code and its flag from both passes, each a (code, valid) pair.
+
+    The slower first passing code (fewer on-cells) gains one code of guard. The die is flagged
+    when a pass found nothing, when the slower code is 0 (no code is left for the guard), or when
+    the final code is slower than the slowest code at which read access still meets its limit."""
+    (cold_code, cold_valid), (hot_code, hot_valid) = cold, hot
+    if not (cold_valid and hot_valid):
+        return None, True
+    slower = min(cold_code, hot_code)
+    if slower < 1:
+        return None, True
+    final = slower - 1
+    if final < slowest_fast_enough:
+        return final, True
+    return final, False
+
+
+def tsae_error_pct(model_s, measured_s):
+    """Error of the model's mean T_SAE against the transistors, in percent of the latter."""
+    if measured_s <= 0 or not math.isfinite(model_s):
+        raise ValueError("measured T_SAE must be positive and the model's finite")
+    return 100.0 * abs(model_s - measured_s) / measured_s

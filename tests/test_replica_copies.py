@@ -1,0 +1,59 @@
+"""The replica column's start path is typed in device for device; it must stay equal to the
+column select and local wordline driver that every data word uses."""
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def subcircuit(path, name):
+    ports, devices, inside = None, [], False
+    for line in pathlib.Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", name]:
+            ports, inside = fields[2:], True
+        elif inside and fields[:1] == [".ends"]:
+            break
+        elif inside and fields and fields[0].upper().startswith("X"):
+            devices.append(fields)
+    if ports is None:
+        raise ValueError(f"{name} not found in {path}")
+    return ports, devices
+
+
+def renamed(devices, prefix, mapping, internal):
+    result = set()
+    for name, drain, gate, source, body, model, *parameters in devices:
+        nets = [mapping.get(net, internal + net) for net in (drain, gate, source, body)]
+        result.add((prefix + name[1:], *nets, model, *sorted(parameters)))
+    return result
+
+
+def replica_devices(prefix):
+    _, devices = subcircuit(ROOT / "cells" / "replica_column.spice", "replica_column")
+    return {(name, drain, gate, source, body, model, *sorted(parameters))
+            for name, drain, gate, source, body, model, *parameters in devices
+            if name.startswith(prefix) and not name.startswith("XL")}
+
+
+@pytest.mark.parametrize("cell, prefix, connections, internal", [
+    ("column_select", "XCS", ["vddp", "start", "pc", "vddp", "vss"], "cs_"),
+    ("wordline_driver", "XWD", ["vddp", "vddp", "pc", "wlr1", "reset", "vddp", "vss"], "wd_"),
+])
+def test_start_path_matches_the_data_path(cell, prefix, connections, internal):
+    ports, devices = subcircuit(ROOT / "cells" / f"{cell}.spice", cell)
+    expected = renamed(devices, prefix, dict(zip(ports, connections)), internal)
+    assert replica_devices(prefix) == expected
+
+
+def test_a_changed_size_is_seen():
+    ports, devices = subcircuit(ROOT / "cells" / "wordline_driver.spice", "wordline_driver")
+    devices = [[field.replace("w=3.0", "w=2.0") for field in device] for device in devices]
+    mapping = dict(zip(ports, ["vddp", "vddp", "pc", "wlr1", "reset", "vddp", "vss"]))
+    assert replica_devices("XWD") != renamed(devices, "XWD", mapping, "wd_")
+
+
+def test_missing_subcircuit_raises():
+    with pytest.raises(ValueError):
+        subcircuit(ROOT / "cells" / "bitcell.spice", "no_such_cell")
