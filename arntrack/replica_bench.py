@@ -54,7 +54,7 @@ def supply(code):
     return "vddr" if code == ENERGY_CODE else "vdd"
 
 
-def deck(header, netlist, vdd):
+def deck(header, netlist, vdd, codes=CODES, stop=None):
     reset = stimulus.Waveform(start=1)
     reset.set(RESET_END_NS, 0)
 
@@ -71,7 +71,7 @@ def deck(header, netlist, vdd):
     ]
     lines += stimulus.driver_lines("reset", reset)
 
-    for code in CODES:
+    for code in codes:
         start = stimulus.Waveform()
         start.set(START_NS, 1)
         start.set(START_NS + read_ns(code), 0)
@@ -96,13 +96,13 @@ def deck(header, netlist, vdd):
         lines.append(f"xcontrol{code} sae{code} vdd 0 bench_load")
         lines.append(f".ic v(xr{code}.rbl1)={vdd} v(xr{code}.rbl2)={vdd}")
 
-    saved = [f"v({node})" for code in CODES for node in probes(code).values()]
+    saved = [f"v({node})" for code in codes for node in probes(code).values()]
     lines += ["", ".save i(vvddr) " + " ".join(saved)]
-    lines += [f".tran {STEP_NS}n {stop_ns():.3f}n uic", ".end"]
+    lines += [f".tran {STEP_NS}n {stop or stop_ns():.3f}n uic", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def code_timing(waves, code, vdd):
+def code_timing(waves, code, vdd, restore=True):
     """T_SAE, bitline part, lowest sub-bitline and SAE fall after precharge of one code, in s and V."""
     time = waves["time"]
     names = probes(code)
@@ -122,13 +122,15 @@ def code_timing(waves, code, vdd):
     t_sae = measure.crossing(time, wave("sae"), half, "rise", after=t_start)
     if not t_wl1 < t_wl2 < t_trip2 < t_sae:
         raise measure.MeasureError(f"code {code}: stage events out of order")
-    t_pre = measure.crossing(time, wave("pre_b"), half, "fall", after=t_sae)
-    t_off = measure.crossing(time, wave("sae"), half, "fall", after=t_pre)
+    sae_off = None
+    if restore:
+        t_pre = measure.crossing(time, wave("pre_b"), half, "fall", after=t_sae)
+        sae_off = measure.crossing(time, wave("sae"), half, "fall", after=t_pre) - t_pre
 
     after = time >= settled
     lowest = min(float(wave("rbl1")[after].min()), float(wave("rbl2")[after].min()))
     return {"tsae": t_sae - t_start, "bitline": t_trip2 - t_wl1, "rbl_min": lowest,
-            "sae_off": t_off - t_pre, "t_start": t_start}
+            "sae_off": sae_off, "t_start": t_start}
 
 
 def figures(rows, energy_pj):

@@ -24,11 +24,16 @@ PROBE_FROM_NS = 1.0
 PROBE_TO_NS = 2.0
 SHARE_CODE = replica_bench.SHARE_CODE
 
+# The slow codes take longest to simulate, so the pass decks stop at code 3 and the fit
+# a + b/n carries T_SAE to codes 0 to 2.
+SEARCH_CODES = range(3, 8)
+
 
 def pass_deck(header, netlist, temp):
     """The replica bench's eight codes at the pass conditions, with a data column on the share
     code's replica, bitcell copies for the read current and an idle column for C_BL."""
-    base = replica_bench.deck(header, netlist, PASS_VDD)
+    stop = replica_bench.START_NS + replica_bench.read_ns(min(SEARCH_CODES))
+    base = replica_bench.deck(header, netlist, PASS_VDD, SEARCH_CODES, stop)
     include = f".include {header}"
     if include not in base:
         raise ValueError("replica deck does not include the header")
@@ -63,7 +68,7 @@ def block_figures(waves, vdd):
     """The model's inputs from one pass deck: T_SAE by code, wordline delay, read current and
     its sigma, C_BL and the share of the split that reaches the sense amplifier."""
     time = waves["time"]
-    rows = {code: replica_bench.code_timing(waves, code, vdd) for code in sense.CODES}
+    rows = {code: replica_bench.code_timing(waves, code, vdd, restore=False) for code in SEARCH_CODES}
 
     def wave(name):
         if name not in waves:
@@ -80,17 +85,20 @@ def block_figures(waves, vdd):
 
     # the cells' current settles within the first nanosecond from the .ic state
     at = PROBE_TO_NS * 1e-9
-    currents = [-measure.value_at(time, wave(f"i(vcell{index})"), at) for index in range(CELL_COPIES)]
+    # each meter carries its cell's read current from the supply into the bitline
+    currents = [measure.value_at(time, wave(f"i(vcell{index})"), at) for index in range(CELL_COPIES)]
+    if min(currents) <= 0:
+        raise measure.MeasureError("a cell draws no read current")
     fall = (measure.value_at(time, wave("v(xidle.bl)"), PROBE_FROM_NS * 1e-9)
             - measure.value_at(time, wave("v(xidle.bl)"), PROBE_TO_NS * 1e-9))
     if fall <= 0:
         raise measure.MeasureError("the probed bitline did not fall")
     c_bl = PROBE_CURRENT_A * (PROBE_TO_NS - PROBE_FROM_NS) * 1e-9 / fall
 
-    a, b = measure.fit_inverse([sense.on_cells(code) for code in sense.CODES],
-                               [rows[code]["tsae"] for code in sense.CODES])
+    a, b = measure.fit_inverse([sense.on_cells(code) for code in SEARCH_CODES],
+                               [rows[code]["tsae"] for code in SEARCH_CODES])
     return {
-        "tsae": {code: rows[code]["tsae"] for code in sense.CODES},
+        "tsae": {code: rows[code]["tsae"] for code in SEARCH_CODES},
         "fit": (a, b),
         "wordline": t_wordline - start,
         "i_cell": sum(currents) / len(currents),
@@ -120,7 +128,8 @@ def search(header, netlist, folder):
     results = {}
     for name, temp in PASS_TEMPS.items():
         text = pass_deck(header, netlist, temp)
-        waves = simulate(pathlib.Path(folder), text, replica_bench.stop_ns(), f"search_{name}")
+        stop = replica_bench.START_NS + replica_bench.read_ns(min(SEARCH_CODES))
+        waves = simulate(pathlib.Path(folder), text, stop, f"search_{name}")
         blocks = block_figures(waves, PASS_VDD)
         found = sense.first_passing_code(lambda code: model_split(code, blocks) >= REQUIRED_INPUT_V)
         results[name] = {"blocks": blocks, "found": found, "boundary": slowest_fast_enough(blocks)}

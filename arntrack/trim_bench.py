@@ -214,14 +214,15 @@ def figures(rows):
     return {
         "split_mv": 1e3 * measure.mean_minus_k_sigma([row["split"] for row in rows], SPLIT_SIGMAS),
         "tsae_sigma_pct": measure.sigma_over_mean_pct(tsae),
-        "bitline_share_pct": measure.share_pct([row["bitline"] for row in rows], tsae),
+        "code_bitline_share_pct": measure.share_pct([row["bitline"] for row in rows], tsae),
         "tsae_ns": 1e9 * sum(tsae) / len(tsae),
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--code", type=int, default=CODE, choices=range(8))
+    parser.add_argument("--code", type=int, choices=range(8),
+                        help="measure at this code and skip the search")
     parser.add_argument("--copies", type=int, default=COPIES)
     args = parser.parse_args(argv)
     if args.copies < 2:
@@ -229,9 +230,31 @@ def main(argv=None):
 
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd,
-                args.code, args.copies)
-    waves = simulate(folder, text, stop_ns(args.code))
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    code = args.code
+    if code is None:
+        from arntrack import search_bench
+
+        code, flag, passes = search_bench.search(header, netlist, folder)
+        for name, result in passes.items():
+            found, valid = result["found"]
+            blocks = result["blocks"]
+            print(f"{name}_code = {found if valid else -1}")
+            print(f"{name}_boundary_code = {result['boundary']}")
+            print(f"{name}_cell_ua = {1e6 * blocks['i_cell']:.4g}")
+            print(f"{name}_cell_sigma_ua = {1e6 * blocks['i_cell_sigma']:.4g}")
+            print(f"{name}_bitline_ff = {1e15 * blocks['c_bl']:.4g}")
+            print(f"{name}_input_share_pct = {100 * blocks['share']:.4g}")
+        print(f"flag = {int(flag)}")
+        if flag:
+            # a flagged die has no code to ship, so no split is printed
+            print("code = -1")
+            return
+    print(f"code = {code}")
+
+    text = deck(header, netlist, vdd, code, args.copies)
+    waves = simulate(folder, text, stop_ns(code))
     rows = [copy_timing(waves, copy, vdd) for copy in range(args.copies)]
 
     with open(folder / "copies.csv", "w", newline="") as handle:
@@ -239,7 +262,6 @@ def main(argv=None):
         writer.writeheader()
         writer.writerows(rows)
 
-    print(f"code = {args.code}")
     for name, value in figures(rows).items():
         print(f"{name} = {value:.4g}")
 

@@ -180,11 +180,9 @@ xrs1 pdc1 wrb selb1 vddp vss control_nand2
 xrs2 pdc2 wrb selb2 vddp vss control_nand2
 xrs3 pdc3 wrb selb3 vddp vss control_nand2
 
-* capture: six inverters after SAE cover the sense amplifier's resolve time
+* capture: four inverters after SAE cover the sense amplifier's resolve time
 xcp1 sae cap1 vddp vss control_inv
 xcp2 cap1 cap2 vddp vss control_inv
 xcp3 cap2 cap3 vddp vss control_inv
-xcp4 cap3 cap4 vddp vss control_inv
-xcp5 cap4 cap5 vddp vss control_inv
-xcp6 cap5 capture vddp vss control_inv
+xcp4 cap3 capture vddp vss control_inv
 .ends control

@@ -183,15 +183,15 @@ XCB2 rbl2 vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XCW2 rbl2 vss sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
 XPC2 rbl2 pre_b vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* stage 2 tripping gate and NAND3, exactly as stage 1, so both sub-bitlines carry the same load
+* stage 2 tripping gate, exactly as stage 1, so both sub-bitlines carry the same load
 XT2E t2s pre vddp vddp sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XT2P x2 rbl2 t2s vddp sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XT2C x2 pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XY2A y2 x2 y2a vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
-XY2B y2a pre_b y2b vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+* stage 2 NAND2 with reset: x2 is cleared in precharge already, and dropping the pre_b input
+* takes one series nfet out of the SAE path
+XY2A y2 x2 y2b vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XY2C y2b resetb vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XY2D y2 x2 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XY2E y2 pre_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XY2F y2 resetb vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * SAE output: about 71 fF of sense amplifiers, control and wire
 XB2N sae y2 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38

@@ -149,3 +149,57 @@ Second review
      - wake bench, with clk high from the middle of sleep until after the reset releases and a
        write set up on the pins
      - yes
+
+Review of the second plan
+-------------------------
+
+The second version of the plan (divided wordlines, the replica started through the data word's
+own column select and wordline driver, a shorter stage handover) was read the same way, with the
+first build's netlists and a few scratch decks of the kit's models. Four faults held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 22 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - exists
+   * - R9
+     - The first build's bench-defined bitline part counts each stage handover as bitline time.
+       T_SAE fits 1.20 + 6.66/n ns at tt, so at code 6 only 44 % scales with 1/n while the bench
+       prints 83 %, and a model that sums gate delays at sharp edges misses mean T_SAE by half.
+     - high
+     - T_SAE is judged by its fit a + b/n over the eight codes. The handover is a dynamic tripping
+       pfet with a small input load, then a NAND and a buffer for the next wordline. The
+       bitline share row keeps its definition, and its ``about`` says the handover is inside it.
+     - replica bench prints T_SAE at the eight codes, a, b and the tracking share at every
+       corner. The model's agreement over the eight codes is not built yet.
+     - partly
+   * - R10
+     - The plan's energy budget recomputes to 2.8 to 3.3 pJ, since a local wordline and its copy,
+       the column-select line and the SAE output stage each cost more than budgeted, and the
+       replica sub-bitlines swing fully.
+     - high
+     - Stage 1's own wordline is the replica's wordline copy, and the read bench prints every line
+       of the energy budget from the supply charge of its group.
+     - read bench ``energy_*_pj`` figures and ``read_energy`` at tt
+     - yes
+   * - R11
+     - A cut-off of a tripped stage comes too late to save charge, and the long pass gates' channel
+       charge drives a floating sub-bitline to -0.26 to -0.39 V.
+     - medium
+     - The sub-bitlines swing fully and no stage is cut off.
+     - replica bench ``rbl_min_v`` at every corner
+     - yes
+   * - R12
+     - Data wordlines pass through the column-select AND but the replica start did not, so every
+       data bitline integrates 0.2 ns less than the replica assumes and loses about 90 mV of split.
+     - medium
+     - The replica start passes through a device-for-device copy of the column select and the
+       local wordline driver, with fifteen driver inputs and the column wire on its output.
+     - trim bench split at every corner; ``tests/test_replica_copies.py`` keeps the copy equal to
+       the data path's cells
+     - yes

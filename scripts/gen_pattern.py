@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out benches/pattern.sp, the whole-macro checkerboard at the fastest trim code."""
+"""Type out benches/pattern.sp, the whole-macro checkerboard at the fastest code the trim search finds."""
 import pathlib
 import sys
 
@@ -10,7 +10,7 @@ PERIOD_NS = 20.0
 WAKE_NS = 1.0
 FIRST_EDGE_NS = 20.0
 SAMPLE_BEFORE_EDGE_NS = 0.5
-TRIM_CODE = 7
+TRIM_CODE = 6
 
 
 def deck(accesses=None, step_ns=0.1):

@@ -227,5 +227,5 @@ def test_figures_from_copies():
     spread = math.sqrt(2) * 0.02
     assert figures["split_mv"] == pytest.approx(1e3 * (0.32 - 5 * spread))
     assert figures["tsae_sigma_pct"] == pytest.approx(100 * math.sqrt(2) * 0.1e-9 / 2.1e-9)
-    assert figures["bitline_share_pct"] == pytest.approx(100 * 1.7 / 2.1)
+    assert figures["code_bitline_share_pct"] == pytest.approx(100 * 1.7 / 2.1)
     assert figures["tsae_ns"] == pytest.approx(2.1)

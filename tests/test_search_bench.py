@@ -1,0 +1,37 @@
+import pytest
+
+from arntrack import search_bench
+from model import sense
+
+
+def blocks(a=1.0e-9, b=7.0e-9, wordline=0.4e-9, i_cell=20e-6, sigma=1e-6, c_bl=140e-15,
+           share=0.9):
+    return {"fit": (a, b), "wordline": wordline, "i_cell": i_cell, "i_cell_sigma": sigma,
+            "c_bl": c_bl, "share": share}
+
+
+def test_model_split_follows_the_fit():
+    # code 6: T_SAE = 1 + 7/7 = 2 ns, so the weakest cell discharges for 1.6 ns
+    weakest = 20e-6 - sense.weakest_sigmas() * 1e-6
+    expected = weakest * 1.6e-9 / 140e-15 * 0.9
+    assert search_bench.model_split(6, blocks()) == pytest.approx(expected)
+    # slower codes integrate longer
+    assert search_bench.model_split(2, blocks()) > search_bench.model_split(6, blocks())
+
+
+def test_slowest_fast_enough():
+    # T_SAE(n) = 1 + 7/n ns stays within 3.9 ns from n = 3 (code 2) up
+    assert search_bench.slowest_fast_enough(blocks()) == 2
+    assert search_bench.slowest_fast_enough(blocks(a=0.5e-9, b=1e-9)) == 0
+    # nothing fits: every final code is flagged
+    assert search_bench.slowest_fast_enough(blocks(a=4e-9)) == 8
+
+
+def test_weak_die_passes_only_at_slow_codes():
+    weak = blocks(i_cell=4e-6, sigma=0.5e-6)
+    found = sense.first_passing_code(
+        lambda code: search_bench.model_split(code, weak) >= search_bench.REQUIRED_INPUT_V)
+    assert found[1] and found[0] < 7
+    strong = blocks()
+    assert sense.first_passing_code(
+        lambda code: search_bench.model_split(code, strong) >= search_bench.REQUIRED_INPUT_V) == (7, True)
