@@ -1,6 +1,8 @@
 # arntrack: build the generated netlists and benches, run the benches and the project's tests
 
 PYTHON ?= python3
+# runs that signoff starts at once: six of the largest (trim, 3.2 GiB each) stay under 20 GiB
+JOBS ?= 6
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
@@ -12,7 +14,7 @@ GENERATED := macro/array.spice macro/row_decoder.spice macro/arntrack.spice macr
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 REPLICA_SCHEMATIC := cells/replica_column.spice cells/replica_cell.spice
 
-.PHONY: all build layout png checkerboard test pytest signoff clean
+.PHONY: all build layout png checkerboard crossings test pytest signoff clean
 
 all: checkerboard
 
@@ -43,11 +45,15 @@ doc/replica_column.png: build/gds/replica_column.gds scripts/layout_png.py
 checkerboard: build
 	signoff sim signoff/arntrack.toml pattern --corner tt
 
+# block benches at the crossings of the specification's ranges, outside CI
+crossings: build
+	signoff run crossings/crossings.toml -j 5
+
 pytest: $(PY)
 	$(PY) -m pytest -q tests
 
 signoff: build
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 test: build pytest signoff
 	cat signoff/pending

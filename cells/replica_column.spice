@@ -1,6 +1,8 @@
 * replica column: two-stage dual replica bitline with 3-bit trim and SAE driver
 .subckt replica_column start trim0 trim1 trim2 reset sae pre_b vddp vdd vss
 * start path: the data word's column-select AND and local wordline driver, so wlr1 rises with a data wordline
+* The drawn column's wire on pc, wlr1, wlr2, rbl1 and rbl2 replaces the wire MIMs this netlist
+* used to carry (XCPC, XCWL1, XCWL2, XCW1, XCW2). XCB1 and XCB2 stay, as every data bitline's MIM.
 * The block has no clamp port, and reset asserts no later than the clamps and releases after them.
 * column select, device for device as cells/column_select.spice
 XCSN1 cs_pcb start cs_n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -51,8 +53,6 @@ XLN14 vss pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XLP14 vddp pc vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLN15 vss pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XLP15 vddp pc vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* column wire, about 10 fF, drawn as a MIM so that it stays after extraction
-XCPC pc vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 * thermometer decode, onK = (trim >= K); static, so minimum size
 * off1 = NOR3
@@ -132,13 +132,9 @@ XR15 rbl1 wlr1 on5 vdd vss replica_cell
 XR16 rbl1 wlr1 on6 vdd vss replica_cell
 XR17 rbl1 wlr1 on7 vdd vss replica_cell
 XRD2 rbl1 vss vss vdd vss replica_cell
-* row wire of a local wordline, about 10 fF, as a MIM so that it stays after extraction
-XCWL1 wlr1 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
-* stage 1 sub-bitline: the data bitline's MIM, 8 fF of wire as a MIM (w=1.85 with the kit's
-* 0.15 um edge) and a column's 1 um precharge pfet
+* stage 1 sub-bitline: the data bitline's MIM and a column's 1 um precharge pfet
 XCB1 rbl1 vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCW1 rbl1 vss sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
 XPC1 rbl1 pre_b vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * stage 1 tripping gate: a dynamic pfet stage, cleared in precharge
@@ -174,13 +170,9 @@ XR25 rbl2 wlr2 on5 vdd vss replica_cell
 XR26 rbl2 wlr2 on6 vdd vss replica_cell
 XR27 rbl2 wlr2 on7 vdd vss replica_cell
 XRD4 rbl2 vss vss vdd vss replica_cell
-* stage 2 wordline wire, as stage 1
-XCWL2 wlr2 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
-* stage 2 sub-bitline: the data bitline's MIM, 8 fF of wire as a MIM (w=1.85 with the kit's
-* 0.15 um edge) and a column's 1 um precharge pfet
+* stage 2 sub-bitline: the data bitline's MIM and a column's 1 um precharge pfet
 XCB2 rbl2 vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCW2 rbl2 vss sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
 XPC2 rbl2 pre_b vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * stage 2 tripping gate, exactly as stage 1, so both sub-bitlines carry the same load

@@ -1,17 +1,25 @@
 # Read energy above the limit
 
-The read bench at tt gives 6.53 pJ per read at 50 MHz (the CI run that the README names) against the specification's 2.5 pJ. The
-supply current of one read shows about 0.8 pC at the clock edge (clock buffers, twelve
-flip-flops, predecoders and one wordline of about 250 fF) and about 2.3 pC after SAE, when the
-bitlines, both replica sub-bitlines and the replica wordline are restored.
+The read bench measures the supply charge of each group of the macro through a 0 V source in the group's supply (the metered top level, `macro/arntrack_metered.spice`), at tt and 50 MHz on the far word with alternating data. Read energy is still above the specification's 2.5 pJ. Each attempt so far is listed with its run.
 
-The main cause is the bitlines. Every one of the 16 columns of the open row discharges, each
-bitline carries about 100 fF so that the replica can track the cell, and at tt the split reaches
-about 0.5 V by SAE because the code was set for ss_cold. That alone costs about 1.5 pJ. The
-replica's two sub-bitlines swing fully and its wordline copy is as heavy as a data row.
+| part | first landing | attempt 1: divided wordlines | attempt 2: new replica | attempt 3: stage 2 NAND2, shorter capture | plan budget |
+|---|---|---|---|---|---|
+| row decoder and wordline drivers | 0.42 | 0.30 | 0.30 | 0.30 | 0.2 |
+| data bitline precharge | 1.79 | 0.50 | 0.44 | 0.43 | 0.25 |
+| replica column (its wordline, sub-bitlines, stage gates, SAE driver) | 2.54 | 2.06 | 1.84 | 1.79 | 0.85 |
+| sense amplifiers | 0.56 | 0.56 | 0.56 | 0.57 | 0.35 |
+| dout latches, write drivers and mux | 0.28 | 0.32 | 0.33 | 0.32 | 0.25 |
+| control and column predecoder | 1.38 | 1.18 | 1.21 | 1.18 | 0.7 |
+| total (pJ) | 6.53 | 4.92 | 4.66 | 4.59 | 2.4 |
 
-This is not fixed yet. The ways we see are a faster trimmed code at the typical corner, a
-smaller bitline capacitor together with a weaker cell (the same C_BL/I_cell at less charge), and
-a smaller swing on the replica sub-bitlines. The row stays in `signoff/pending` with the measured figure.
+The first landing's column is the plan's table, measured by the same groups in a scratch copy of its read bench. Attempt 1 is the read bench at tt on 2026-12-24 with the divided wordlines, per-position precharge and the first landing's replica. Attempts 2 and 3 are `signoff sim signoff/arntrack.toml read --corner tt` on 2026-12-24 after each change.
 
-The charge split comes from a scratch rerun of the read deck at tt with every node saved, on 2026-12-23.
+## Cause
+
+The replica column is the largest part. Its two sub-bitlines carry the same 137 fF as a data bitline and swing fully on every read (about 0.89 pJ together), and its start path, stage buffers and SAE output add about 0.9 pJ. The bitline share row needs the heavy sub-bitline at every corner (a 4 um or 5 um MIM fails the row, see the replica notes), so this part cannot shrink by a lighter capacitor alone.
+
+The data bitlines still fall about 0.45 V by the time the local wordline closes at tt, because the trimmed code is chosen for the slow corners. In the control, the per-position precharge lines cost 0.24 pJ, the clock buffers 0.21 pJ, the capture chain 0.14 pJ, the access flip-flops 0.11 pJ and the wl_en driver 0.11 pJ (a scratch copy of the attempt-1 read deck with a meter on each group of control gates).
+
+## Next
+
+A partial-swing replica (stage cut-off once it has tripped, where the sub-bitline stays above -0.1 V), a smaller SAE net and output stage, a lighter clock tree and a cut-off of the data wordline at SAE are the next steps. The row stays in `signoff/pending`.

@@ -2,7 +2,7 @@
 
 The replica column sets the sense enable. The wl_en that opens a data word also starts the replica, through the same column-select AND (column_select, with sel tied high) and the same local wordline driver (wordline_driver) as a data word. The AND's output pc carries the load of a data column-select line, and the driver's output wlr1 is stage 1's own wordline, loaded by its eight replica cells as a data local wordline is loaded by the four cells of a word. So wlr1 rises with the data wordline at every corner, with no separate wordline copy.
 
-Stage 1's n on-cells (n = trim + 1) discharge sub-bitline rbl1. When rbl1 falls |Vtp| below vddp, the tripping gate's pfet raises x1, a NAND3 pulls y1 low, and a buffer raises wlr2, stage 2's wordline. Stage 2 is built exactly as stage 1. Its fall on rbl2 trips an identical gate, and the second NAND3 and the SAE output inverter drive sae into the four sense amplifiers and the control.
+Stage 1's n on-cells (n = trim + 1) discharge sub-bitline rbl1. When rbl1 falls |Vtp| below vddp, the tripping gate's pfet raises x1, a NAND3 pulls y1 low, and a buffer raises wlr2, stage 2's wordline. Stage 2 is built exactly as stage 1. Its fall on rbl2 trips an identical gate, and a NAND2 (x2 and resetb) and the SAE output inverter drive sae into the four sense amplifiers and the control.
 
 ## Ports
 
@@ -20,11 +20,11 @@ The replica cell has gained a port: `replica_cell rbl wl on vdd vss`. Its pull-d
 
 ## Operation
 
-Each sub-bitline ties both bitlines of its eight replica cells together, so it carries sixteen pass-gate drains like a data bitline, plus the array's 6 x 6 um bitline MIM, 8 fF of wire drawn as a MIM, a 1 um precharge pfet and the 6/0.15 gate of its tripping pfet. A static thermometer decode gives on1 to on7 from trim. Cell 0 of each stage is always on, and cell k is on when trim is k or more. An off-cell's q floats, so it takes a little charge from the sub-bitline while the wordline is high and gives it back as the sub-bitline falls.
+Each sub-bitline ties both bitlines of its eight replica cells together, so it carries sixteen pass-gate drains like a data bitline, plus the array's 6 x 6 um bitline MIM, its drawn wire, a 1 um precharge pfet and the 6/0.15 gate of its tripping pfet. A static thermometer decode gives on1 to on7 from trim. Cell 0 of each stage is always on, and cell k is on when trim is k or more. An off-cell's q floats, so it takes a little charge from the sub-bitline while the wordline is high and gives it back as the sub-bitline falls.
 
-The tripping gate is a dynamic pfet stage. In precharge, pre (the complement of pre_b) turns off an 8 um series pfet and a 0.42 um nfet clears x. Through a read x floats low, and nothing opposes the pfet, so x starts to rise as soon as the sub-bitline is |Vtp| below vddp. A keeper would hold the trip point down near the bottom of the swing (see replica-trip-keeper.md). The NAND3 takes x, pre_b and resetb, so wlr2 and sae fall as soon as pre_b falls or reset rises, without waiting for x to clear.
+The tripping gate is a dynamic pfet stage. In precharge, pre (the complement of pre_b) turns off an 8 um series pfet and a 0.42 um nfet clears x. Through a read x floats low, and nothing opposes the pfet, so x starts to rise as soon as the sub-bitline is |Vtp| below vddp. A keeper would hold the trip point down near the bottom of the swing (see replica-trip-keeper.md). Stage 1's NAND3 takes x1, pre_b and resetb, so wlr2 falls as soon as pre_b falls or reset rises, without waiting for x1 to clear. Stage 2's gate is a NAND2 of x2 and resetb. It waits for pre to clear x2, about 0.1 ns longer, and in return one series nfet less sits in the SAE path.
 
-In precharge both sub-bitlines restore through their 1 um pfets, and sae falls about 0.3 ns after pre_b at tt. While reset is high the wordline driver clamps wlr1 and both NAND3s hold their outputs high, so wlr2 and sae stay low. The control also holds start low and precharge on in reset.
+In precharge both sub-bitlines restore through their 1 um pfets, and sae falls about 0.3 ns after pre_b at tt. While reset is high the wordline driver clamps wlr1 and both NANDs hold their outputs high, so wlr2 and sae stay low. The control also holds start low and precharge on in reset.
 
 No stage is cut off after it trips. Both sub-bitlines swing fully on every read.
 
@@ -34,15 +34,13 @@ No stage is cut off after it trips. Both sub-bitlines swing fully on every read.
 |---|---|---|
 | column_select, wordline_driver | shared cells | the data word's own path, unchanged |
 | pc load XLN, XLP | 15 x (0.84/0.15 n, 0.42/0.15 p) | the pc-input pair of fifteen more wordline drivers |
-| pc and wordline wire XCPC, XCWL1, XCWL2 | MIM 2.1 x 2.1 | about 10 fF each, kept after extraction |
 | sub-bitline MIM XCB1, XCB2 | 6 x 6 | the data bitline's MIM; a 4 um MIM loses the bitline share row |
-| sub-bitline wire XCW1, XCW2 | MIM 1.85 x 1.85 | the data bitline's 8 fF of wire |
 | precharge XPC1, XPC2 | 1.0/0.15 | a data column's precharge pfet |
 | tripping pfet XT1P, XT2P | 6/0.15 | 0.9 um2 for matching; charges x in tens of ps once on |
 | series pfet XT1E, XT2E | 8/0.15 | off in precharge, wide so that it does not slow the trip |
 | clear XT1C, XT2C | 0.42/0.15 | clears x in precharge against no opposing device |
-| NAND3 series nfets | 3.4/0.15 | 0.5 um2 for matching |
-| NAND3 pfets | 0.84/0.15 | off through a read, keep x light |
+| NAND series nfets (NAND3 in stage 1, NAND2 in stage 2) | 3.4/0.15 | 0.5 um2 for matching |
+| NAND pfets | 0.84/0.15 | off through a read, keep x light |
 | wlr2 buffer XB1N, XB1P | 3.4/0.15, 3.4/0.15 | eight pass-gate gates and 10 fF, both gates 0.5 um2 |
 | SAE output XB2N, XB2P | 3.4/0.15, 6/0.15 | about 71 fF on sae |
 | decode, reset and precharge complements | minimum, 1/2 um | static, or one gate of small load |
@@ -65,7 +63,7 @@ The trim bench uses the same bitline part: from wlr1 at 50% to x2 at 50%.
 
 ## Timing
 
-Replica bench at every corner run, 6 x 6 um MIM, no mismatch. T_SAE is in ns at each code (n = code + 1).
+Replica bench at every corner run, 6 x 6 um MIM, no mismatch. T_SAE is in ns at each code (n = code + 1). The tables in this note were run while the schematic still carried wire MIMs on pc and the stage wordlines (2.1 x 2.1 um, about 10 fF each) and on the sub-bitlines (1.85 x 1.85 um, 8 fF). Those MIMs are gone now that the drawn column carries its own wire (replica-layout.md).
 
 | corner | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | a (ns) | b (ns) | tracking share | bitline share | rbl_min (V) | sae off (ns) | energy (pJ) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -76,6 +74,8 @@ Replica bench at every corner run, 6 x 6 um MIM, no mismatch. T_SAE is in ns at 
 | sf_cold | 9.76 | 5.56 | 4.14 | 3.43 | 3.01 | 2.73 | 2.53 | 2.39 | 1.33 | 8.43 | 47.6% | 75.2% | -0.102 | 0.37 | 1.44 |
 
 Each row is one run of `signoff sim signoff/arntrack.toml replica --corner C` on 2026-12-24. At ff_cold the share and the sub-bitline minimum miss their targets, and at ss_hot T_SAE at code 6 is 0.9 ns over the 2.7 ns budget (replica-fast-corner.md, replica-ss-hot-tsae.md). The energy is about twice the 0.85 pJ that the budget gives the replica's lines. By C V^2 estimate at tt, the two full-swing 6 um sub-bitlines (about 100 fF each) take about 0.65 pJ of it and sae about 0.23 pJ; the bench does not split it further.
+
+The table is for the handed-over design with a NAND3 in stage 2. With the NAND2 now in place, the replica bench gives 72.8 % share at ff_cold, 77.6 % at tt and 80.9 % at ss_hot, with T_SAE at code 6 of 1.22, 2.07 and 3.61 ns (two samples each of `signoff sim signoff/arntrack.toml replica --corner C` on scratch copies, 2026-12-24).
 
 ## Sub-bitline capacitance
 
@@ -93,14 +93,14 @@ The 6 um rows come from `signoff sim signoff/arntrack.toml replica --corner tt` 
 
 ## Trim bench
 
-The trim bench (arntrack/trim_bench.py) writes one deck with K = 8 copies of a replica column at code 6, each with its own data column. A data column has the data path of the macro: column_select with sel high, whose pc carries a wordline driver, the pc-input pairs of fifteen more and a 2.1 um MIM, and a wordline_driver on a local wordline of four cells and 10 fF. Fifteen more cells sit on the bitline pair holding the opposite value, with the array's bitline MIM and wire, precharge, the column mux at position 0, a write driver at rest and a sense amplifier. Every sae also drives three more sense amplifiers and a bench inverter for the control.
+The trim bench (arntrack/trim_bench.py) first runs the model's trim search (arntrack/search_bench.py and model/sense.py) at the corner's process, then writes one deck with K = 8 copies of a replica column at the code found, each with its own data column. A data column has the data path of the macro: column_select with sel high, whose pc carries a wordline driver, the pc-input pairs of fifteen more and a 2.1 um MIM, and a wordline_driver on a local wordline of four cells and 10 fF. Fifteen more cells sit on the bitline pair holding the opposite value, with the array's bitline MIM and wire, precharge, the column mux at position 0, a write driver at rest and a sense amplifier. Every sae also drives three more sense amplifiers and a bench inverter for the control.
 
 | figure | definition |
 |---|---|
 | tsae_ns | mean over copies of start 50% to sae 50% |
 | split_mv | blb minus bl at sae 50%, mean minus 5 sigma over copies |
 | tsae_sigma_pct | sample sigma over mean of T_SAE |
-| bitline_share_pct | mean of wlr1 50% to x2 50% over mean T_SAE |
+| code_bitline_share_pct | mean of wlr1 50% to x2 50% over mean T_SAE, at the code found |
 
 | corner | tsae_ns | split, mean (mV) | split_mv | tsae_sigma_pct | bitline_share_pct |
 |---|---|---|---|---|---|
@@ -108,4 +108,4 @@ The trim bench (arntrack/trim_bench.py) writes one deck with K = 8 copies of a r
 | ss_hot | 3.60, 3.61 | 261, 266 | 245, 246 | 0.37, 0.48 | 80.2, 80.3 |
 | ss_cold | 3.28, 3.29 | 414, 422 | 384, 386 | 0.44, 0.53 | 77.8 |
 
-Each row is `signoff sim signoff/arntrack.toml trim --corner C --samples 2` on 2026-12-24, with the two samples' values. Each of the two runs peaks at 3.2 GB, and signoff runs them side by side, so a trim corner takes about 6.4 GB for two minutes. The trim bench prints no tsae_error_pct, so the model_agreement row reads as not measured.
+Each row is `signoff sim signoff/arntrack.toml trim --corner C --samples 2` on 2026-12-24, with the two samples' values. Each of the two runs peaks at 3.2 GB, and signoff runs them side by side, so a trim corner takes about 6.4 GB for two minutes. These figures are at the fixed code 6, before the search was added. The trim bench prints no tsae_error_pct, so the model_agreement row reads as not measured.

@@ -13,3 +13,18 @@ The minimum comes at the end of the read. In the bench start falls 0.2 ns before
 Not found within this change. For rbl2 the NAND3 can drop pre_b, so that wlr2 falls only after pre has cleared x1 and the precharge pfet is already on. rbl1 needs the wordline to fall after precharge starts, or a slower wordline fall, which are both outside the block (control and wordline_driver). The share at ff_cold needs a shorter start path or a heavier sub-bitline, which costs ss_hot access time (replica-ss-hot-tsae.md).
 
 The figures come from `signoff sim signoff/arntrack.toml replica --corner ff_cold` and `--corner sf_cold` on 2026-12-24.
+
+## Attempts on the bitline share at ff_cold
+
+Each attempt was run with the replica bench at ff_cold and at ss_hot (`signoff sim signoff/arntrack.toml replica --corner C`, on scratch copies of the tree with only the named change, 2026-12-24, nominal devices except where two samples are given). The share must reach 75% at ff_cold while T_SAE at code 6 stays near 3.6 ns at ss_hot, since read access at ss_hot is 5.66 ns on the schematic with that T_SAE.
+
+| attempt | share at ff_cold | T_SAE code 6 at ss_hot (ns) |
+|---|---|---|
+| design as handed over (6 um MIM, 6/0.15 tripping pfets) | 72.2 % | 3.61 |
+| 1: stage 2 NAND2 without pre_b (kept) | 72.8 % | 3.61 |
+| 2: hvt tripping pfets, with 1 | 76.0 % | 4.18 |
+| 3: tripping pfets 6/0.25 | 77.2 % | 4.36 |
+| 4: tripping pfets 6/0.2 and a 5 um MIM, with 1 | 73.7 % | 3.59 |
+| 5: hvt tripping pfets and a 5 um MIM, with 1 | 73.3 % | 3.63 |
+
+Every change that lifts the share at ff_cold above 75% adds 0.5 ns or more to T_SAE at ss_hot, which puts read access over 6 ns there. We kept attempt 1 and left the share at ff_cold in `signoff/pending`. The fixed part of T_SAE at ss_hot (a = 2.2 ns) is where the next step lies: a start path or SAE output that is faster at the slow corner would let a slower tripping gate pay for the share at ff_cold.

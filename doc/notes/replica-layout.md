@@ -1,28 +1,33 @@
 # Replica column layout
 
-The replica column is the only drawn block. `layout/replica_column.tcl` reads the flattened schematic (cells/replica_column.spice with replica_cell, column_select and wordline_driver), places every transistor and MIM as a Magic device generator cell from the kit's sky130A.tcl, and wires them with paint and box commands. `make layout` writes build/gds/replica_column.gds, and `make png` draws doc/replica_column.png from it. Sizes come from the netlist, so a changed width or MIM size needs only `make`. A device that is in the netlist but not in the script's floorplan stops the build.
+The replica column is the only drawn block. `layout/replica_column.tcl` reads the flattened schematic (cells/replica_column.spice with replica_cell), places every transistor and MIM as a Magic device generator cell from the kit's sky130A.tcl, and wires them with paint and box commands. `make layout` writes build/gds/replica_column.gds, and `make png` draws doc/replica_column.png from it. Models and sizes come from the netlist, so a changed width, length or device model needs only an edit to the SPICE file and `make layout`. For example, we turned XT1P and XT2P into sky130_fd_pr__pfet_01v8_hvt at 6/0.35 in a scratch copy, and the rebuilt column passed DRC and LVS without a change to the script. So did a copy with both pass gates at 0.42/1.5, where the sub-bitline spine moves with XPGL. A device that is in the netlist but not in the script's floorplan stops the build.
 
 ![replica column](../replica_column.png)
 
+The picture is drawn by `make png` from the GDS that `make layout` wrote in the helper-layout2 worktree on 2026-12-24. The two cell stacks are at the top right, stage 1 on the left, each with its MIM near the top, and the general spines run down the left edge.
+
 ## Floorplan
 
-Every device sits in one row with its gate contact on a common line, and a channel of first-metal tracks runs above the row. Each gate, drain and source rises on metal2 to the track of its net. Drains, sources and taps on vss, vddp or vdd fall instead to three first-metal rails under the row, so the gate risers have no supply risers beside them. Each rail is tied to its channel track at the left end, where gates on a supply (the off pass gate, the pull-up gates, the column-select input) pick it up. Nets share a track where their spans are at least 1 um apart. The MIM plates reach the channel through metal4 and a via3 and via2 stack placed 1.75 um above the plate, because metal3 any nearer than 1.34 um to the cap fails capm.11, even where it is the plate's own tab.
+The column is drawn like a piece of the array. Each stage is a stack of ten cells (a dummy, the eight replica cells, a dummy) on a vertical sub-bitline, and both stacks share the same ten rows, so stage 1's cell k sits beside stage 2's cell k. Under the stacks are three rows of logic. From the top down:
 
-From left to right the row holds:
-
-| section | contents |
+| rows | contents |
 |---|---|
-| common logic | thermometer decode, precharge and reset inverters, in one vddp well and one p-tap group |
-| front | column select (NAND2 and inverter), the fifteen pc gate loads, the wordline clamp, XCPC |
-| stage 1 | local wordline NAND3 and driver, ten replica cells, precharge pfet, tripping pfets, NAND3, XCB1, XCW1, XCWL1 |
-| stage 2 | wlr2 buffer, ten replica cells, precharge pfet, tripping pfets, NAND3, XCB2, XCW2, XCWL2 |
-| output | SAE inverter |
+| 10 cell rows | one cell of each stage per row, XRD1 and XRD3 at the top, XRD2 and XRD4 at the bottom |
+| stage feet | column select and local wordline driver (left of stage 1); under each stack its precharge pfet, tripping gate, NAND3 and output stage (the wlr2 buffer under stage 1, the SAE inverter under stage 2) |
+| pc load | the pc-input pairs of the fifteen other wordline drivers, alone in their row |
+| decode | pre and resetb complements, thermometer decode |
 
-Cells go in pairs. The first cell's four nfets run left to right, both cells' pull-ups share one vdd well, and the second cell's nfets are mirrored, so every q net stays inside its cell and all q nets fit on one track. Pfet wells carry an n-tap every eight devices and nfet groups a p-tap every eight, which keeps every diffusion within the 15 um of LU.3.
+Every row is built the same way. Devices sit side by side with their gate contacts on one line, first-metal tracks run above them and first-metal supply rails below them, and each terminal rises or falls to its track or rail on metal2. A net that spans rows runs on a vertical metal2 spine, and its track or rail in each row reaches over to that spine. The spines of the ports and the shared logic nets stand in a column at the left edge of the block. In each row, short nets take the lowest tracks, so the risers of the local logic cross no long track. The x and y nets of each tripping gate are pinned with a track between them, and a cell's q keeps a track away from its wordline, because each pair switches in opposite directions. On a wide device the contact vias sit at the top of the drain and source strips, next to the tracks, and a device whose drain and source both fall to a rail is packed at a 1 um pitch in place of 1.3 um.
+
+Each stage has two spines of its own. The wordline spine runs 0.4 um left of the stack. The sub-bitline spine runs through the stack between the two pass gates of every cell. XPGL is turned round, so both pass-gate drains sit 0.28 um either side of the spine and join it with a short metal2 bar, and a cell needs no sub-bitline track. The foot rows keep a slot under the spine free of risers, and there the spine meets the track to the precharge drain and the tripping pfet's gate. The cell pitch is 4.06 um, set by three tracks (wordline, q, onK) and two rails (vss, vdd) around devices 0.42 um wide, so each sub-bitline spine is about 43 um long. A cell row is 14.5 um wide.
+
+The 6 x 6 um bitline MIMs XCB1 and XCB2 lie over the second and third cell rows of their own stacks, on metal3 and metal4. Both plates rise on metal4 to a via3 and via2 stack 1.75 um above the plate, because metal3 any nearer than 1.34 um to the cap fails capm.11. The top plate lands on the sub-bitline spine, and the bottom plate on the XPDL source drop of the top dummy cell, which is on vss.
+
+The block is 94.5 um by 72.0 um. The column select and wordline driver take 28 um of the foot row left of stage 1, and stage 1's foot is 27 um wide, so the cell rows leave 28 um free left of stage 1 and 12 um between the stacks. The supply rails and the onK tracks cross those gaps to reach the spines at the left edge.
 
 ## Stage matching
 
-Both stages use the same order of devices, the same pitch and the same dummy cell at each end (XRD1 to XRD4, wordline and select on vss). rbl1 and rbl2 share track 0 and wlr1 and wlr2 share track 2. The track above each is kept empty along it, because a wordline next to rbl coupled about 20 fF onto the falling bitline in an early version. The two stages therefore extract to the same sub-bitline wire, 35 fF on rbl1 and on rbl2. The dummy cells are in the schematic as well:
+Both stages use the same cells in the same rows, the same device order and orientation, and the same spine offsets from their own stack, so their tracks and spines are the same shape. They extract to the same sub-bitline wire, 14.5 fF on rbl1 and on rbl2. The stage wordlines differ only in their drivers, which sit just left of their own wordline spine, and stage 1's carries the reset clamp as well. wlr1 extracts to 19.0 fF and wlr2 to 18.3 fF. The dummy cells are in the schematic as well:
 
 ```
 XRD1 rbl1 vss vss vdd vss replica_cell
@@ -31,40 +36,50 @@ XRD3 rbl2 vss vss vdd vss replica_cell
 XRD4 rbl2 vss vss vdd vss replica_cell
 ```
 
+## Wire loads
+
+The schematic no longer carries the MIMs that stood for wire (XCPC on pc, XCWL1 and XCWL2 on the stage wordlines, XCW1 and XCW2 on the sub-bitlines), since the drawn wire now takes their place. XCB1 and XCB2 stay, because they are every data bitline's own MIM.
+
+The extracted wire on the timing nets compares with the first floorplan (every device in one 510 um row) as follows. The last column is what Magic finds inside the kit's generator cells alone, each extracted on its own. A 6 x 6 um MIM gives 3.65 fF between its plates and 0.59 fF from its top plate to substrate beside the MIM device, and a 0.42/2 pass gate gives 0.77 fF on its gate. That part stays whatever the floorplan.
+
+| net | first floorplan (fF) | now (fF) | inside the device cells (fF) |
+|---|---|---|---|
+| rbl1, rbl2 | 35 | 14.5 | 7.2 |
+| wlr1 | 38 | 19.0 | 7.6 |
+| wlr2 | 35 | 18.3 | 8.0 |
+| pc | 18 | 21.3 | 8.0 |
+
+In the first floorplan pc also carried XCPC (about 10 fF), so its load is lower now although its drawn wire is longer. The 10 fF aimed at for each sub-bitline and 12 fF for each stage wordline are not met.
+
 ## Sign-off
 
-signoff/replica_column.toml checks the block at tt, ss_hot and ff_cold with capacitance-only extraction. Its one row is T_SAE at code 6 from benches/replica_column.sp, which resets the column, releases precharge and measures start at 50% to sae at 50% with 20 fF on sae. The limit of 4.0 ns is 12% above the schematic at ss_hot.
+signoff/replica_column.toml checks the block at tt, ss_hot and ff_cold with capacitance-only extraction. Its one row is T_SAE at code 6 from benches/replica_column.sp, which resets the column, releases precharge and measures start at 50% to sae at 50% with 20 fF on sae. The limit is 4.0 ns. The fault tests/faults/replica_layout_open.patch leaves the metal2 bars out when the script sets how far each sub-bitline spine runs, so the spines shrink to a pad in the foot row and every cell falls off its sub-bitline. lvs must catch it.
 
-The figures below come from `signoff run signoff/replica_column.toml -v` in the helper-layout worktree on 2026-12-24 (about 20 s in all), and the schematic column from `signoff sim signoff/replica_column.toml replica --corner CORNER --schematic` on the same netlist.
+The figures below come from `signoff run signoff/replica_column.toml -v` in the helper-layout2 worktree on 2026-12-24 (19 s in all), and the timing table from `signoff sim signoff/replica_column.toml replica --corner CORNER` with and without `--schematic` on the same netlist and the same day (10 to 19 s each).
 
 | check | result |
 |---|---|
 | drc (KLayout deck and Magic full rules) | no violation |
-| lvs | 248 devices and 10 ports match |
-| area_um2 | 13261 (about 510 um by 26 um) |
-| wiring_fF | 1153 |
+| lvs | 243 devices and 10 ports match |
+| faults | replica_layout_open caught by lvs |
+| area_um2 | 6808 (94.5 um by 72.0 um) |
+| wiring_fF | 726 |
 
-| corner | schematic | extracted | difference |
-|---|---|---|---|
-| tt | 2.06 ns | 3.29 ns | 1.24 ns |
-| ss_hot | 3.56 ns | 5.52 ns | 1.96 ns |
-| ff_cold | 1.21 ns | 2.00 ns | 0.80 ns |
+| corner | schematic | extracted | difference | first floorplan, extracted |
+|---|---|---|---|---|
+| tt | 1.87 ns | 2.50 ns | 0.63 ns | 3.29 ns |
+| ss_hot | 3.25 ns | 4.21 ns | 0.97 ns | 5.52 ns |
+| ff_cold | 1.10 ns | 1.52 ns | 0.42 ns | 2.00 ns |
 
-The schematic meets 4.0 ns at every corner, but the extracted column misses it at ss_hot, and the difference is well over the 0.5 ns that the read access budget allows. The extracted netlist with its wire capacitors removed gives exactly the schematic's 2.06 ns at tt, so the whole difference is wire. At tt the stage delays grow as follows (wlr1 to rbl1 and wlr2 to rbl2 are the bitline parts):
+The schematic is faster than in the first floorplan's table (2.06 ns at tt), because its wire MIMs are gone. The extracted column gains 0.79 ns at tt and 1.31 ns at ss_hot over the first floorplan, but it still misses the 4.0 ns row at ss_hot, and the difference to the schematic is about twice the 0.5 ns that the read access budget allows. At tt the stage delays grow as follows (wlr1 to x1 and wlr2 to x2 are the bitline parts, with the tripping gate):
 
 | segment | schematic | extracted |
 |---|---|---|
-| start to pc | 0.15 ns | 0.25 ns |
-| pc to wlr1 | 0.20 ns | 0.38 ns |
-| wlr1 to rbl1 | 0.70 ns | 1.03 ns |
-| rbl1 to wlr2 | 0.18 ns | 0.37 ns |
-| wlr2 to rbl2 | 0.69 ns | 1.01 ns |
-| rbl2 to sae | 0.14 ns | 0.25 ns |
+| start to pc | 0.12 ns | 0.22 ns |
+| pc to wlr1 | 0.17 ns | 0.30 ns |
+| wlr1 to x1 | 0.69 ns | 0.85 ns |
+| x1 to wlr2 | 0.12 ns | 0.18 ns |
+| wlr2 to x2 | 0.68 ns | 0.84 ns |
+| x2 to sae | 0.10 ns | 0.13 ns |
 
-The extracted wire on the timing nets is 35 fF on each sub-bitline, 38 fF on wlr1, 35 fF on wlr2 and 18 fF on pc, against the 8 fF and 10 fF MIMs that the schematic carries for wire. Those MIMs are drawn too, since LVS needs them, so the extracted column counts the wire twice. A stage of ten cells is about 140 um long in one row. A column that stacks the cells along the bitline, as in the array, would cut the sub-bitline and wordline wire to roughly the schematic's estimate.
-
-## Not done
-
-- The replica bench of the replica worktree (arntrack/replica_bench.py) is not used here. It needs the newer measure.py and trim_bench.py and the sense_amp cell, which are not on this branch, so the row runs on the small deck above.
-- The read bench does not yet instantiate the extracted column.
-- No layout fault is planted.
+These come from scratch copies of the two tt decks with more `.meas` lines. In another scratch copy of the ss_hot deck we scaled every extracted capacitor down to what the generator cells alone give on its nets. T_SAE was then 3.60 ns at ss_hot (2.10 ns at tt), so 0.36 ns of the 0.97 ns difference at ss_hot comes from the device cells themselves and 0.61 ns from the drawn wire. Removing the drawn wire one net group at a time at ss_hot saved about 0.17 ns for the two sub-bitlines, 0.14 ns for the stage wordlines, 0.12 ns for x and the tripping pfet sources, 0.10 ns for pc, 0.09 ns for the wordline driver's inner nets, 0.08 ns for the NAND3 nets and 0.05 ns for the column select's inner nets, so no single net closes the gap.

@@ -1,0 +1,11 @@
+# Trim search in the trim bench
+
+The trim bench runs the production search before it measures anything. At the corner's process and 1.62 V it writes one pass deck at -40 C and one at 125 C. Each holds the replica bench's columns at codes 3 to 7, a data column on the code-6 replica, an idle data column probed with a 20 uA bench current for C_BL, and eight bitcell copies whose read current is metered from the supply. From these the model takes T_SAE(n) = a + b/n (fitted over codes 3 to 7, since the slow codes cost most run time), the delay from start to the data wordline, the cell current and its sigma, C_BL and the share of the bitline split that reaches the sense amplifier's inputs. The split of the weakest of the 64 tested bits is then
+
+split(n) = (I_cell - z sigma_cell) (T_SAE(n) - t_wl) / C_BL x share, with z = 2.30,
+
+the median of the lowest of 64 normal draws (model/sense.py). A code passes when that split reaches 100 mV. Each pass steps from code 7 toward 0 and stops at the first passing code. The final code is the slower pass's code less one, and the die is flagged when a pass found nothing, when the slower code is 0, or when the final code is slower than the slowest code whose fitted T_SAE is within 3.9 ns at either temperature.
+
+Two inputs are not yet from block benches. The required input is the specification's 100 mV split limit, where it should come from the sense amplifier's offset bench, and the 3.9 ns is 6 ns less the plan's 1.3 ns ahead of the replica and 0.8 ns after it, where it should come from the read path. Both are in `signoff/pending` under the model.
+
+At tt, ss_hot and ss_cold both passes found code 7, so the final code is 6 (`signoff sim signoff/arntrack.toml trim --corner C --samples 2`, 2026-12-24). The weakest-bit split at code 7 came to 351 mV cold and 228 mV hot at tt. The access boundary was code 3 at tt and code 6 at ss_hot hot, so the slow corner has no code to spare. The whole-circuit benches now run at code 6 (read and wake at the slowest code found, pattern at the fastest), and the project row trim_code holds the search there.
