@@ -4,7 +4,7 @@ The replica column is the only drawn block. `layout/replica_column.tcl` reads th
 
 ![replica column](../replica_column.png)
 
-The picture is drawn by `make png` from the GDS that `make layout` wrote in the helper-layout2 worktree on 2026-12-24. The two cell stacks are at the top right, stage 1 on the left, each with its MIM near the top, and the general spines run down the left edge.
+The picture is drawn by `make png` from the GDS that `make layout` wrote on 2026-12-24, with stage 2's NAND2. The two cell stacks are at the top right, stage 1 on the left, each with its MIM near the top, and the general spines run down the left edge.
 
 ## Floorplan
 
@@ -13,7 +13,7 @@ The column is drawn like a piece of the array. Each stage is a stack of ten cell
 | rows | contents |
 |---|---|
 | 10 cell rows | one cell of each stage per row, XRD1 and XRD3 at the top, XRD2 and XRD4 at the bottom |
-| stage feet | column select and local wordline driver (left of stage 1); under each stack its precharge pfet, tripping gate, NAND3 and output stage (the wlr2 buffer under stage 1, the SAE inverter under stage 2) |
+| stage feet | column select and local wordline driver (left of stage 1); under each stack its precharge pfet, tripping gate, NAND (NAND3 in stage 1, NAND2 in stage 2) and output stage (the wlr2 buffer under stage 1, the SAE inverter under stage 2) |
 | pc load | the pc-input pairs of the fifteen other wordline drivers, alone in their row |
 | decode | pre and resetb complements, thermometer decode |
 
@@ -55,7 +55,7 @@ In the first floorplan pc also carried XCPC (about 10 fF), so its load is lower 
 
 signoff/replica_column.toml checks the block at tt, ss_hot and ff_cold with capacitance-only extraction. Its one row is T_SAE at code 6 from benches/replica_column.sp, which resets the column, releases precharge and measures start at 50% to sae at 50% with 20 fF on sae. The limit is 4.0 ns. The fault tests/faults/replica_layout_open.patch leaves the metal2 bars out when the script sets how far each sub-bitline spine runs, so the spines shrink to a pad in the foot row and every cell falls off its sub-bitline. lvs must catch it.
 
-The figures below come from `signoff run signoff/replica_column.toml -v` in the helper-layout2 worktree on 2026-12-24 (19 s in all), and the timing table from `signoff sim signoff/replica_column.toml replica --corner CORNER` with and without `--schematic` on the same netlist and the same day (10 to 19 s each).
+The figures below come from `signoff run signoff/replica_column.toml -v` on 2026-12-24 (19 s in all), before stage 2's NAND3 became a NAND2, and the timing table from `signoff sim signoff/replica_column.toml replica --corner CORNER` with and without `--schematic` on the same netlist and the same day (10 to 19 s each).
 
 | check | result |
 |---|---|
@@ -83,3 +83,7 @@ The schematic is faster than in the first floorplan's table (2.06 ns at tt), bec
 | x2 to sae | 0.10 ns | 0.13 ns |
 
 These come from scratch copies of the two tt decks with more `.meas` lines. In another scratch copy of the ss_hot deck we scaled every extracted capacitor down to what the generator cells alone give on its nets. T_SAE was then 3.60 ns at ss_hot (2.10 ns at tt), so 0.36 ns of the 0.97 ns difference at ss_hot comes from the device cells themselves and 0.61 ns from the drawn wire. Removing the drawn wire one net group at a time at ss_hot saved about 0.17 ns for the two sub-bitlines, 0.14 ns for the stage wordlines, 0.12 ns for x and the tripping pfet sources, 0.10 ns for pc, 0.09 ns for the wordline driver's inner nets, 0.08 ns for the NAND3 nets and 0.05 ns for the column select's inner nets, so no single net closes the gap.
+
+## After stage 2's NAND2
+
+Stage 2's NAND3 became a NAND2 (the two pre_b devices left its foot row). `signoff run signoff/replica_column.toml` on 2026-12-24 then gave no DRC violation, an LVS match, the fault caught, an area of 6620 um2 and T_SAE at code 6 of 4.18 ns at ss_hot, still over the 4.0 ns row, which stays in `signoff/pending`. Inside the whole macro the extracted column brings read access at ss_hot to 6.37 ns (`signoff sim signoff/arntrack.toml read --corner ss_hot`, the same day), against 5.66 ns with the schematic column and its wire MIMs.

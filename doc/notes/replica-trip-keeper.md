@@ -10,4 +10,4 @@ The keeper is on at full gate drive, so the pfet has to beat it before the outpu
 
 We removed the keeper. The output node x is cleared in precharge and floats low through the read, so the pfet starts charging it as soon as it turns on. With the same 2/0.25 pfet the fit was 1.38 + 9.99/n ns, since the pfet still charged the NAND's 3.4 um input pair slowly. A 6/0.15 pfet and a 0.84 um pfet on the NAND's x input (it only restores y in precharge) gave 1.27 + 5.91/n ns, 2.07 ns at code 6, which is the block as it stands.
 
-All three figures come from `signoff sim signoff/arntrack.toml replica --corner tt`, run on 2026-12-24 on the helper-replica branch before the cell was committed, one run for each version.
+All three figures come from `signoff sim signoff/arntrack.toml replica --corner tt`, run on 2026-12-24 on a working copy before the cell was committed, one run for each version.
