@@ -51,6 +51,14 @@ def crossing(time, wave, level, edge, after=None):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def node_wave(waves, node):
+    """The voltage of one node from read_raw's vectors; a missing node raises."""
+    name = f"v({node})"
+    if name not in waves:
+        raise MeasureError(f"{name} not in the waveforms")
+    return waves[name]
+
+
 def value_at(time, wave, instant):
     """Wave at one instant, linear between points; the instant must lie inside the trace."""
     time, wave = _trace(time, wave)

@@ -108,10 +108,7 @@ def code_timing(waves, code, vdd, restore=True):
     names = probes(code)
 
     def wave(key):
-        name = f"v({names[key]})"
-        if name not in waves:
-            raise measure.MeasureError(f"{name} not in the waveforms")
-        return waves[name]
+        return measure.node_wave(waves, names[key])
 
     half = vdd / 2
     settled = PRECHARGE_END_NS * 1e-9

@@ -1,4 +1,5 @@
-"""Trim bench: K mismatch copies of the replica column, each with a data column, at one code."""
+"""Trim bench: the model's trim search at the corner's process, then K mismatch copies of the
+replica column, each with a data column, at the code found."""
 import argparse
 import csv
 import importlib.util
@@ -188,10 +189,7 @@ def copy_timing(waves, copy, vdd):
     names = probes(copy)
 
     def wave(key):
-        name = f"v({names[key]})"
-        if name not in waves:
-            raise measure.MeasureError(f"{name} not in the waveforms")
-        return waves[name]
+        return measure.node_wave(waves, names[key])
 
     half = vdd / 2
     # nodes settle from the uic state during reset and precharge, so look only after them
