@@ -119,17 +119,19 @@ Second review
      - Read access is only simulated on the schematic. Parasitics of the drawn replica column can
        add nanoseconds that no bench sees.
      - high
-     - Once the column is drawn, the read bench instantiates its extracted netlist in the whole
-       macro at every corner, and fails if that netlist is missing.
-     - ``read_access`` stays pending until then
-     - no
+     - The column is drawn, and every whole-macro bench simulates its extracted netlist, through
+       the layout key of ``replica_column`` in ``signoff/arntrack.toml``. A missing GDS fails the
+       run.
+     - read bench ``access_ns`` at every corner (6.37 ns at ss_hot, still pending)
+     - yes
    * - S3
      - The wake bench never writes data, sleeps and reads it back, so clamps that assert late or
        release early go unseen.
      - medium
-     - The wake bench ramps vdd with wake low, wakes, writes two words, reads one, sleeps for
-       5 us, wakes and reads both words at t_wake, and compares all 256 cells with their state
-       just before sleep.
+     - The wake bench ramps vdd with wake low and wakes from the fully discharged periphery,
+       reads two words of the power-up image, writes two words, reads one, sleeps for 5 us with
+       clk high, wakes and reads both words at t_wake, and compares all 256 cells across each
+       wake. A 1 um nfet discharges vddp in sleep, so every wake starts from the same state.
      - wake bench ``wake_errors``, project row ``wake_retention``
      - yes
    * - S4
