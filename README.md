@@ -122,8 +122,10 @@ discharge release, and the reset releases last, so an access needs a new rising 
 
 T_SAE = t_gates + 2 C_RBL dV_trip / (n I_cell). The cell's pass gates are 2 um long in the bitcell
 and the replica cell alike, and every bitline and sub-bitline carries the same 6 x 6 um kit MIM.
-The replica bench fits T_SAE = a + b/n over the eight codes. On the schematic that is
-1.25 + 6.0/n ns at tt and 2.16 + 10.8/n ns at ss_hot (doc/notes/replica-column.md).
+The replica bench fits T_SAE = a + b/n over the eight codes. On the schematic, while it still
+carried wire MIMs in place of the drawn wire, two samples of `signoff sim signoff/arntrack.toml
+replica` on 2026-12-24 gave 1.25 + 6.0/n ns at tt and 2.16 + 10.8/n ns at ss_hot. With the
+extracted column the CI run named under Results gives 1.59 + 6.90/n and 2.65 + 12.42/n ns.
 
 ## Trim
 
