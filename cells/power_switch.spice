@@ -44,7 +44,7 @@ XD3P3 d3s d3x vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2
 XD3N3 d3s d3x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * clamp NAND
-* 2 um pfet raises 65 clamp gates, the discharge nfet and 20 fF of wire within 0.5 ns of wake falling
+* 2 um pfet raises 65 clamp gates, the discharge nfet and 20 fF of wire as wake falls
 XCP1 clamp w vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * only holds the clamp, since w always falls first
 XCP2 clamp d1s vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
