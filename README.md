@@ -59,7 +59,8 @@ extracted netlist.
 
 Every figure comes from one run: `.ci/run` on a fresh clone of commit 72dfffc on 2026-12-24, with
 an empty HOME and the shared folder beside it, which ran `signoff run` whole on both
-configurations. "Replica extracted" means that the macro's benches used the drawn replica column's
+configurations. A second such run, on commit 2cdbba1 the same day, gave the same figures in 51
+minutes, with the machine's used memory peaking at 16.2 GiB. "Replica extracted" means that the macro's benches used the drawn replica column's
 extracted netlist while every other block was simulated from its schematic. The drawn column
 passes DRC with no violation and LVS with a match, and its area is 6620 um2.
 
