@@ -51,12 +51,16 @@ def crossing(time, wave, level, edge, after=None):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def node_wave(waves, node):
-    """The voltage of one node from read_raw's vectors; a missing node raises."""
-    name = f"v({node})"
+def vector(waves, name):
+    """One vector of read_raw's result, such as v(bl) or i(vdd); a missing one raises."""
     if name not in waves:
         raise MeasureError(f"{name} not in the waveforms")
     return waves[name]
+
+
+def node_wave(waves, node):
+    """The voltage of one node from read_raw's vectors; a missing node raises."""
+    return vector(waves, f"v({node})")
 
 
 def value_at(time, wave, instant):

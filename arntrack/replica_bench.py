@@ -157,10 +157,9 @@ def main():
     rows = {code: code_timing(waves, code, vdd) for code in CODES}
 
     # the source's current is negative while it delivers charge
-    if "i(vvddr)" not in waves:
-        raise measure.MeasureError("i(vvddr) not in the waveforms")
     start = rows[ENERGY_CODE]["t_start"]
-    delivered = -measure.charge(waves["time"], waves["i(vvddr)"], start, start + CYCLE_NS * 1e-9)
+    delivered = -measure.charge(waves["time"], measure.vector(waves, "i(vvddr)"),
+                                start, start + CYCLE_NS * 1e-9)
     energy_pj = 1e12 * delivered * vdd
 
     for name, value in figures(rows, energy_pj).items():

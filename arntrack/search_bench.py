@@ -27,13 +27,13 @@ SHARE_CODE = replica_bench.SHARE_CODE
 # The slow codes take longest to simulate, so the pass decks stop at code 3 and the fit
 # a + b/n carries T_SAE to codes 0 to 2.
 SEARCH_CODES = range(3, 8)
+PASS_STOP_NS = replica_bench.START_NS + replica_bench.read_ns(min(SEARCH_CODES))
 
 
 def pass_deck(header, netlist, temp):
-    """The replica bench's eight codes at the pass conditions, with a data column on the share
-    code's replica, bitcell copies for the read current and an idle column for C_BL."""
-    stop = replica_bench.START_NS + replica_bench.read_ns(min(SEARCH_CODES))
-    base = replica_bench.deck(header, netlist, PASS_VDD, SEARCH_CODES, stop)
+    """The replica bench's columns at the search codes and the pass conditions, with a data column
+    on the share code's replica, bitcell copies for the read current and an idle column for C_BL."""
+    base = replica_bench.deck(header, netlist, PASS_VDD, SEARCH_CODES, PASS_STOP_NS)
     include = f".include {header}"
     if include not in base:
         raise ValueError("replica deck does not include the header")
@@ -71,9 +71,7 @@ def block_figures(waves, vdd):
     rows = {code: replica_bench.code_timing(waves, code, vdd, restore=False) for code in SEARCH_CODES}
 
     def wave(name):
-        if name not in waves:
-            raise measure.MeasureError(f"{name} not in the waveforms")
-        return waves[name]
+        return measure.vector(waves, name)
 
     start = rows[SHARE_CODE]["t_start"]
     t_sae = start + rows[SHARE_CODE]["tsae"]
@@ -128,8 +126,7 @@ def search(header, netlist, folder):
     results = {}
     for name, temp in PASS_TEMPS.items():
         text = pass_deck(header, netlist, temp)
-        stop = replica_bench.START_NS + replica_bench.read_ns(min(SEARCH_CODES))
-        waves = simulate(pathlib.Path(folder), text, stop, f"search_{name}")
+        waves = simulate(pathlib.Path(folder), text, PASS_STOP_NS, f"search_{name}")
         blocks = block_figures(waves, PASS_VDD)
         found = sense.first_passing_code(lambda code: model_split(code, blocks) >= REQUIRED_INPUT_V)
         results[name] = {"blocks": blocks, "found": found, "boundary": slowest_fast_enough(blocks)}
