@@ -24,6 +24,8 @@ CYCLE_NS = 20.0
 PRECHARGE_LAG_NS = 0.2
 RESTORE_NS = 6.0
 STEP_NS = 0.01
+# 20 ps gives the same T_SAE and share as 10 ps to 0.01 ns and 0.01 %; 50 ps moved the share by 0.5 %
+MAX_STEP_NS = 0.02
 
 
 def read_ns(code):
@@ -98,7 +100,7 @@ def deck(header, netlist, vdd, codes=CODES, stop=None):
 
     saved = [f"v({node})" for code in codes for node in probes(code).values()]
     lines += ["", ".save i(vvddr) " + " ".join(saved)]
-    lines += [f".tran {STEP_NS}n {stop or stop_ns():.3f}n uic", ".end"]
+    lines += [f".tran {STEP_NS}n {stop or stop_ns():.3f}n 0 {MAX_STEP_NS}n uic", ".end"]
     return "\n".join(lines) + "\n"
 
 

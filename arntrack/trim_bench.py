@@ -20,6 +20,7 @@ RESET_END_NS = 2.0
 PRECHARGE_END_NS = 3.0
 START_NS = 3.3
 STEP_NS = 0.01
+MAX_STEP_NS = 0.02
 
 ROWS = 16
 WORD_BITS = 4
@@ -157,7 +158,7 @@ def deck(header, netlist, vdd, code=CODE, copies=COPIES):
     lines += ["", ".save " + " ".join(f"v({node})" for node in saved)]
     # With mismatch on, the operating point of eight copies can sit in gmin stepping for
     # longer than the run's limit, so the transient starts from the .ic state instead.
-    lines += [f".tran {STEP_NS}n {stop_ns(code):.3f}n uic", ".end"]
+    lines += [f".tran {STEP_NS}n {stop_ns(code):.3f}n 0 {MAX_STEP_NS}n uic", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -64,7 +64,7 @@ def deck(accesses=None, step_ns=0.1):
                                      for row in range(pattern.ROWS)
                                      for column in range(pattern.COLUMNS)]),
         ".options klu",
-        f".tran {step_ns}n {end_ns:.1f}n 0 0.1n uic",
+        f".tran {step_ns}n {end_ns:.1f}n 0 0.2n uic",
         ".end",
     ]
     return "\n".join(lines) + "\n"

@@ -185,9 +185,10 @@ and after each pass all 256 storage nodes are compared with the expected image, 
 wordline that opens the wrong word fails even when every read is correct.
 
 The whole-macro decks start from `uic` with every cell set by `.ic`, because the operating point
-of the whole macro with gmin stepping took longer than the run itself. They cap the step at 0.1 ns
-(the wake bench bounds the truncation error instead, so it can cross 5 us of sleep), since a
-step of several hundred picoseconds across SAE resolved the sense amplifiers wrongly.
+of the whole macro with gmin stepping took longer than the run itself. They cap the step, since a
+step of several hundred picoseconds across SAE resolved the sense amplifiers wrongly: 0.1 ns in
+the read deck, 0.2 ns in the pattern deck, and the wake bench bounds the truncation error
+instead, so it can cross 5 us of sleep (design note: Whole-macro runs, time step across SAE).
 
 ### Run times and memory
 
