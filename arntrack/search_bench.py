@@ -14,9 +14,11 @@ CELL_COPIES = 8
 # specification's bitline split limit until the required input comes from the offset bench.
 REQUIRED_INPUT_V = 0.100
 
-# Read access stays within 6 ns while T_SAE is no more than 6 ns less the plan's 1.3 ns ahead
-# of the replica and 0.8 ns after it.
-TSAE_LIMIT_S = 3.9e-9
+# Read access stays within 6 ns while T_SAE is no more than 6 ns less the read path outside it.
+# Clock to start and SAE to dout took 1.73 ns at ss_cold and 1.71 ns at ss_hot in the read bench.
+ACCESS_LIMIT_S = 6.0e-9
+OUTSIDE_TSAE_S = 1.73e-9
+TSAE_LIMIT_S = ACCESS_LIMIT_S - OUTSIDE_TSAE_S
 
 # bitline capacitance probe: a bench current from the idle column's bitline
 PROBE_CURRENT_A = 20e-6

@@ -31,7 +31,7 @@ xsaedrive saein sae vddp 0 bench_driver
 csae sae 0 5f
 
 xsa dl dlb sae q qb vddp 0 sense_amp
-xlatch q qb 0 0 dout vddp 0 dout_latch
+xlatch q qb 0 dout vddp 0 dout_latch
 .ic v(xlatch.m)=0 v(xlatch.mb)={vdd}
 
 bsplit split 0 v = v(q) - v(qb)

@@ -131,11 +131,10 @@ xwa wr ckd wrwinb vddp vss control_nand2
 xrdb rd rdb vddp vss control_inv
 xact rdb wrwinb act vddp vss control_nand2
 
-* Wordline enable waits four inverters after act, so the predecoded row has settled before any row opens.
+* Wordline enable waits two inverters after act, so the predecoded row has settled before any
+* row opens: the predecodes settle about 0.4 ns before pc rises at ss_hot and 0.25 ns at ff_cold.
 xad1 act actd1 vddp vss control_inv
-xad2 actd1 actd2 vddp vss control_inv
-xad3 actd2 actd3 vddp vss control_inv
-xad4 actd3 actd vddp vss control_inv
+xad2 actd1 actd vddp vss control_inv
 xsaeb sae saeb vddp vss control_inv
 
 * wordline enable to the four column selects, about 20 fF with wire

@@ -104,7 +104,7 @@ def top(metered=False):
                      f"dl{b} dlb{b} wdl{b} wdlb{b} {supply['dout']} vss column_mux")
         lines.append(f"xwrite{b} dq{b} wr_en wdl{b} wdlb{b} {supply['dout']} vss write_driver")
         lines.append(f"xsense{b} dl{b} dlb{b} sae q{b} qb{b} {supply['sense']} vss sense_amp")
-        lines.append(f"xdout{b} q{b} qb{b} capture reset dout{b} {supply['dout']} vss dout_latch")
+        lines.append(f"xdout{b} q{b} qb{b} reset dout{b} {supply['dout']} vss dout_latch")
     lines.append("")
     lines.append("* wire loads")
     for net in ("wl_en", "start", "pre_b", "wr_en", "sae", "capture", "clamp", "reset"):

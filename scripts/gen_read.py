@@ -59,6 +59,24 @@ def deck():
                          f"targ v(dout{bit}) val={{vdd/2}} cross=1 td={edge:.3f}n")
     lines.append(stimulus.worst_meas("access_ns", names))
 
+    lines += ["", "* the access split at the replica: clock to start, T_SAE, SAE to dout"]
+    fronts, tsaes, backs = [], [], []
+    for read in MEASURED:
+        edge = edges[read]
+        fronts.append(f"front_{read}")
+        lines.append(f".meas tran front_{read} trig v(clk) val={{vdd/2}} rise=1 td={edge - 1:.3f}n "
+                     f"targ v(xdut.start) val={{vdd/2}} rise=1 td={edge:.3f}n")
+        tsaes.append(f"tsae_{read}")
+        lines.append(f".meas tran tsae_{read} trig v(xdut.start) val={{vdd/2}} rise=1 td={edge:.3f}n "
+                     f"targ v(xdut.sae) val={{vdd/2}} rise=1 td={edge:.3f}n")
+        for bit in range(4):
+            backs.append(f"back_{read}_{bit}")
+            lines.append(f".meas tran back_{read}_{bit} trig v(xdut.sae) val={{vdd/2}} rise=1 "
+                         f"td={edge:.3f}n targ v(dout{bit}) val={{vdd/2}} cross=1 td={edge:.3f}n")
+    lines.append(stimulus.worst_meas("front_ns", fronts))
+    lines.append(stimulus.worst_meas("tsae_ns", tsaes))
+    lines.append(stimulus.worst_meas("back_ns", backs))
+
     lines += ["", "* supply charge over each measured read cycle, in all and by group"]
     for group, source in [("", "vdd"), *[(f"_{g}", f"v.xdut.vmeter_{g}") for g in GROUPS]]:
         charges = []
@@ -77,7 +95,7 @@ def deck():
 
     lines += [
         "",
-        ".save v(clk) " + " ".join(f"v(dout{bit})" for bit in range(4)) + " i(vdd) "
+        ".save v(clk) v(xdut.start) v(xdut.sae) " + " ".join(f"v(dout{bit})" for bit in range(4)) + " i(vdd) "
         + " ".join(f"i(v.xdut.vmeter_{g})" for g in GROUPS),
         ".options klu",
         f".tran 0.1n {end_ns:.1f}n 0 0.1n uic",

@@ -20,7 +20,7 @@ def test_model_split_follows_the_fit():
 
 
 def test_slowest_fast_enough():
-    # T_SAE(n) = 1 + 7/n ns stays within 3.9 ns from n = 3 (code 2) up
+    # T_SAE(n) = 1 + 7/n ns stays within 4.27 ns from n = 3 (code 2) up
     assert search_bench.slowest_fast_enough(blocks()) == 2
     assert search_bench.slowest_fast_enough(blocks(a=0.5e-9, b=1e-9)) == 0
     # nothing fits: every final code is flagged

@@ -111,8 +111,9 @@ replica cells as a local wordline carries its four bitcells. The n on-cells (the
 each cell's pull-down) discharge sub-bitline rbl1. A dynamic pfet trips when rbl1 is |Vtp| below
 vddp, and a NAND3 and a buffer raise stage 2's wordline. Stage 2's fall trips an identical pfet,
 and a NAND2 and the SAE inverter drive SAE into the four sense amplifiers. SAE closes the sense
-amplifiers' isolation, fires them and ends the wordline. Four inverters after SAE the dout latches
-capture, the read request clears and precharge restores the bitlines. A write opens the local
+amplifiers' isolation, fires them and ends the wordline. Each dout latch is a NAND SR latch on its
+sense amplifier's two outputs, so dout follows as soon as the amplifier resolves. Four inverters
+after SAE the read request clears and precharge restores the bitlines. A write opens the local
 wordline and the write driver for the high phase of the clock.
 
 Sleep is entered with clk low and no access running. Whenever wake is low, the always-on logic

@@ -26,5 +26,10 @@ Each attempt was run with the replica bench at ff_cold and at ss_hot (`signoff s
 | 3: tripping pfets 6/0.25 | 77.2 % | 4.36 |
 | 4: tripping pfets 6/0.2 and a 5 um MIM, with 1 | 73.7 % | 3.59 |
 | 5: hvt tripping pfets and a 5 um MIM, with 1 | 73.3 % | 3.63 |
+| 6: wordline driver 4.5/2.25 um and SAE driver 9/5 um, on the extracted column after the read-path change | 72.2 % | 4.17 |
 
 Every change that lifts the share at ff_cold above 75% adds 0.5 ns or more to T_SAE at ss_hot, which puts read access over 6 ns there. We kept attempt 1 and left the share at ff_cold in `signoff/pending`. The fixed part of T_SAE at ss_hot (a = 2.2 ns) is where the next step lies: a start path or SAE output that is faster at the slow corner would let a slower tripping gate pay for the share at ff_cold.
+
+## After the read-path change
+
+The column select's wider output inverter and the wordline NAND3's input order shortened the replica's start path, and the share rose at every corner with the extracted column: 75.9 % at tt, 78.9 % at ss_hot, 76.8 % at ss_cold, 74.5 % at sf_cold and 71.9 % at ff_cold (`signoff sim signoff/arntrack.toml replica --corner C`, 2026-12-24). Attempt 6 above was run on that design on a scratch copy and was not kept: it lifts ff_cold by 0.3 % and sf_cold by 0.4 %. sf_cold and ff_cold stay in `signoff/pending`.

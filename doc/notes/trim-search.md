@@ -4,8 +4,10 @@ The trim bench runs the production search before it measures anything. At the co
 
 split(n) = (I_cell - z sigma_cell) (T_SAE(n) - t_wl) / C_BL x share, with z = 2.30,
 
-the median of the lowest of 64 normal draws (model/sense.py). A code passes when that split reaches 100 mV. Each pass steps from code 7 toward 0 and stops at the first passing code. The final code is the slower pass's code less one, and the die is flagged when a pass found nothing, when the slower code is 0, or when the final code is slower than the slowest code whose fitted T_SAE is within 3.9 ns at either temperature.
+the median of the lowest of 64 normal draws (model/sense.py). A code passes when that split reaches 100 mV. Each pass steps from code 7 toward 0 and stops at the first passing code. The final code is the slower pass's code less one, and the die is flagged when a pass found nothing, when the slower code is 0, or when the final code is slower than the slowest code whose fitted T_SAE is within 4.27 ns at either temperature.
 
-Two inputs are not yet from block benches. The required input is the specification's 100 mV split limit, where it should come from the sense amplifier's offset bench, and the 3.9 ns is 6 ns less the plan's 1.3 ns ahead of the replica and 0.8 ns after it, where it should come from the read path. Both are in `signoff/pending` under the model.
+Two inputs are not yet from block benches. The required input is the specification's 100 mV split limit, where it should come from the sense amplifier's offset bench, and the 4.27 ns is 6 ns less the read path outside T_SAE (clock to start and SAE to dout, 1.73 ns at ss_cold and 1.71 ns at ss_hot in the read bench), typed in from the read bench's run rather than measured in the same run. Both are in `signoff/pending` under the model. The boundary was first 6 ns less the plan's 1.3 ns ahead of the replica and 0.8 ns after it (3.9 ns), which flagged both ss corners while the read path outside T_SAE took 2.07 ns.
 
 At tt, ss_hot and ss_cold both passes found code 7, so the final code is 6 (`signoff sim signoff/arntrack.toml trim --corner C --samples 2`, 2026-12-24). The weakest-bit split at code 7 came to 351 mV cold and 228 mV hot at tt. The access boundary was code 3 at tt and code 6 at ss_hot hot, so the slow corner has no code to spare. The whole-circuit benches now run at code 6 (read and wake at the slowest code found, pattern at the fastest), and the project row trim_code holds the search there.
+
+After the read-path change (doc/notes/read-access-slow-corners.md, attempt 7) the search at ss_hot and ss_cold found code 7 in both passes and a hot boundary of code 6, so both corners give code 6 unflagged. The split after trim was 300 mV at ss_hot and 463 mV at ss_cold, and the T_SAE spread 0.58 % and 0.57 % (`signoff sim signoff/arntrack.toml trim --corner ss_hot` and `--corner ss_cold`, 2026-12-24, two samples each).
