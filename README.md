@@ -39,40 +39,39 @@ extracted netlist.
 |---|---|---|---|---|---|
 | function_typical: checkerboard and inverse, whole circuit, tt | at least 128 bits | 128 (tt) | | schematic, replica extracted | met |
 | function: the same at every corner | at least 128 bits | 128 | 128 at every corner | schematic, replica extracted | met |
-| read_access: clock to dout | at most 6 ns | 6.37 ns (ss_hot) | 2.54 to 6.37 ns (ss_cold 6.12) | schematic, replica extracted | not met, pending |
-| read_energy: per read at 50 MHz, tt | at most 2.5 pJ | 5.18 pJ (tt) | | schematic, replica extracted | not met, pending |
-| bitline_split: mean minus 5 sigma at SAE, trimmed code | at least 100 mV | 413.5 mV (tt) | 413.5 to 557.6 mV where a code was found | schematic, replica extracted | no value at ss_hot and ss_cold (flagged), pending |
-| tsae_spread: sigma over mean of T_SAE, trimmed code | at most 6 % (stretch 3 %) | 0.68 % (sf_cold) | 0.32 to 0.68 % where a code was found | schematic, replica extracted | no value at ss_hot and ss_cold (flagged), pending |
+| read_access: clock to dout | at most 6 ns | 5.91 ns (ss_hot) | 2.28 to 5.91 ns (ss_cold 5.54) | schematic, replica extracted | met |
+| read_energy: per read at 50 MHz, tt | at most 2.5 pJ | 5.10 pJ (tt) | | schematic, replica extracted | not met, pending |
+| bitline_split: mean minus 5 sigma at SAE, trimmed code | at least 100 mV | 299.9 mV (ss_hot) | 299.9 to 562.0 mV | schematic, replica extracted | met |
+| tsae_spread: sigma over mean of T_SAE, trimmed code | at most 6 % (stretch 3 %) | 0.58 % (ss_hot) | 0.30 to 0.58 % | schematic, replica extracted | met, stretch met |
 | model_agreement: model against transistors | at most 15 % | | | model's agreement not built | pending |
-| sa_offset: offset sigma, 30 samples | at most 15 mV | 6.46 mV (ff_cold) | 5.53 to 6.46 mV | schematic | met |
-| wake_up: header enable to the first correct read | at most 20 ns | 16.26 ns (ss_hot) | 12.52 to 16.26 ns | schematic, replica extracted | met |
+| sa_offset: offset sigma, 30 samples | at most 15 mV | 6.91 mV (tt) | 5.86 to 6.91 mV | schematic | met |
+| wake_up: header enable to the first correct read | at most 20 ns | 15.89 ns (ss_hot) | 12.29 to 15.89 ns | schematic, replica extracted | met |
 | retention_leakage: sleep current, 125 C, tt (stretch) | at most 0.5 uA | 0.019 uA | | schematic | met |
 | logic_bench, flow_violations, flow_setup_slack, flow_hold_slack | | | | trim search logic not written | pending |
-| trim_code (project): final code of the model's search | exactly 6 | -1 (ss_hot, ss_cold: flagged) | 6 at tt, ff_cold and sf_cold | model from block decks, replica extracted | not met, pending |
-| bitline_share (project): bench-defined bitline part at code 6 | at least 75 % | 69.1 % (ff_cold) | 69.1 to 77.3 % | replica extracted | not met, pending |
+| trim_code (project): final code of the model's search | exactly 6 | 6 | 6 at every corner and sample | model from block decks, replica extracted | met |
+| bitline_share (project): bench-defined bitline part at code 6 | at least 75 % | 71.9 % (ff_cold) | 71.9 to 79.0 % (sf_cold 74.5) | replica extracted | not met, pending |
 | write_margin (project): mean minus 5 sigma, 30 cells | at least 100 mV | 315.8 mV (ss_hot) | 315.8 to 556.3 mV | schematic | met |
 | read_margin (project): N-curve margin, mean minus 5 sigma, 30 cells | at least 50 mV | 258.4 mV (sf_cold) | 258.4 to 502.1 mV | schematic | met |
 | pattern_image (project): cells off the expected image | at most 0 | 0 (tt) | | schematic, replica extracted | met |
 | wake_retention (project): cells changed across a wake, wrong reads after it | at most 0 | 0 | 0 at every corner | schematic, replica extracted | met |
 | retention_flips (project): cells flipped in sleep, 125 C | at most 0 | 0 | | schematic | met |
-| replica_column tsae_code6 (drawn block alone) | at most 4.0 ns | 4.18 ns (ss_hot) | 1.51 to 4.18 ns | extracted | not met, pending |
+| replica_column tsae_code6 (drawn block alone) | at most 4.0 ns | 4.09 ns (ss_hot) | 1.45 to 4.09 ns | extracted | not met, pending |
 
-Every figure comes from one run: `.ci/run` on a fresh clone of commit 72dfffc on 2026-12-24, with
+Every figure comes from one run: `.ci/run` on a fresh clone of commit 5b8bf2c on 2026-12-24, with
 an empty HOME and the shared folder beside it, which ran `signoff run` whole on both
-configurations. A second such run, on commit 2cdbba1 the same day, gave the same figures in 51
-minutes, with the machine's used memory peaking at 16.2 GiB. "Replica extracted" means that the macro's benches used the drawn replica column's
-extracted netlist while every other block was simulated from its schematic. The drawn column
-passes DRC with no violation and LVS with a match, and its area is 6620 um2.
+configurations. "Replica extracted" means that the macro's benches used the drawn replica
+column's extracted netlist while every other block was simulated from its schematic. The drawn
+column passes DRC with no violation and LVS with a match, and its area is 6620 um2.
 
-The read bench splits each read's energy by supply group. At tt the replica column takes 2.19 pJ,
-the control 1.29 pJ, the sense amplifiers 0.58 pJ, the data precharge 0.52 pJ, the dout latches
-and write drivers 0.32 pJ and the row decoder 0.29 pJ. The replica bench fits T_SAE at the eight
-codes as 1.59 + 6.90/n ns at tt and 2.65 + 12.42/n ns at ss_hot, with a tracking share at code 6 of
-39 % and 41 %. The model's search finds code 6 at tt, ff_cold and sf_cold. At ss_hot and ss_cold it
-flags the die, because the extracted column's T_SAE at code 6 leaves read access over 6 ns at
-125 C, the same miss as read_access. The first wake of the wake bench starts with vddp and the
-bitlines fully discharged at every corner. The crossings of the specification's ranges were run
-outside CI (doc/notes/crossings.md).
+The read bench splits each read at the replica and each read's energy by supply group. At ss_hot
+clock to start takes 1.06 ns, T_SAE 4.21 ns and SAE to dout 0.65 ns, and at tt 0.75, 2.49 and
+0.44 ns. At tt the replica column takes 2.20 pJ, the control 1.22 pJ, the sense amplifiers
+0.66 pJ, the data precharge 0.50 pJ, the row decoder 0.29 pJ and the dout latches and write
+drivers 0.23 pJ. The replica bench fits T_SAE at the eight codes as 1.52 + 6.90/n ns at tt and
+2.56 + 12.42/n ns at ss_hot, with a tracking share at code 6 of 40 % and 42 %. The model's search
+finds code 6 at every corner. The first wake of the wake bench starts with vddp and the bitlines
+fully discharged at every corner. The crossings of the specification's ranges were run outside
+CI (doc/notes/crossings.md).
 
 Rows that are not met, and every part that is not built yet, are listed in `signoff/pending` with
 their reasons. CI prints that list.
@@ -174,10 +173,12 @@ rows and parts in `signoff/pending` are still open.
 | retention | `benches/retention.sp` | array, header, clamps and always-on logic in sleep at 125 C | leakage_ua, header_ua, flipped_cells |
 
 `signoff/replica_column.toml` checks the drawn replica column alone (DRC, LVS, extraction and
-T_SAE at code 6 from `benches/replica_column.sp`). Three planted faults are patches in
-`tests/faults/`: the sense amplifier's input pair at logic-gate size (sa_offset), the replica
-cell's pass gates 1 um long (bitline_share, through the replica's fit that the model uses) and a
-broken sub-bitline spine in the layout script (lvs).
+T_SAE at code 6 from `benches/replica_column.sp`). Four planted faults are patches in
+`tests/faults/`: the sense amplifier's input pair at logic-gate size (sa_offset), the replica's
+sub-bitline capacitors drawn 8 um square (read_access, through the replica's fit that the model
+uses), the replica cell's pass gates 1 um long (bitline_share, listed in `signoff/pending` because
+that row already misses at two corners) and a broken sub-bitline spine in the layout script (lvs).
+The two replica faults redraw the column from the patched netlist.
 
 The pattern bench writes test word k (k = 0 to 15) at row k and mux position k mod 4, 0101 on even
 rows and 1010 on odd rows, reads all sixteen back, then writes and reads the inverse. Every input
@@ -198,19 +199,21 @@ simulations at once on 8 cores. Each ngspice run uses one thread.
 
 | bench | runs in `signoff run` | one run | peak memory of one run | minutes |
 |---|---|---|---|---|
-| pattern | 5 | 17.8 to 26.8 min | 2.7 GB | 45 |
-| read | 5 | 2.2 to 6.3 min | 2.7 GB | 10 |
-| wake | 5 | 4.4 to 4.9 min | 2.7 GB | 10 |
-| trim | 10 (2 samples a corner) | 2.5 to 5.6 min | 3.4 GB | 20 |
-| replica | 5 | 4.0 to 4.5 min | 2.0 GB | 10 |
+| pattern | 5 | 12.0 to 18.6 min | 2.7 GB | 45 |
+| read | 5 | 2.0 to 6.8 min | 2.7 GB | 10 |
+| wake | 5 | 4.4 to 5.1 min | 2.7 GB | 10 |
+| trim | 10 (2 samples a corner) | 2.6 to 3.5 min | 3.4 GB | 20 |
+| replica | 5 | 2.1 to 2.9 min | 2.0 GB | 10 |
 | offset | 150 (30 samples a corner) | 0.1 to 0.2 min | under 0.2 GB | 2 |
 | cell | 10 (2 samples a corner) | 0.1 min | 0.2 GB | 1 |
-| retention | 1 (125 C) | 1.0 min | | 5 |
+| retention | 1 (125 C) | 1.2 min | | 5 |
 
-The two planted circuit faults rerun their rows (150 offset runs and 5 replica runs), and the
-replica column's own configuration takes under a minute. The whole CI run took 49 minutes and
-271 CPU minutes, and the machine's used memory peaked at 15.9 GiB. That is over the 30 minutes
-and 150 CPU minutes we aim for, which `signoff/pending` lists.
+The planted circuit faults rerun their rows (150 offset runs, 5 read runs and 5 replica runs),
+and the replica column's own configuration takes under a minute. The whole CI run took 37
+minutes and 196 CPU minutes (without the offset fault's 150 runs, whose patch failed to apply in
+that run and has since been remade), and the machine's used memory peaked at 17.8 GiB. That is
+over the 30 minutes and 150 CPU minutes we aim for, which `signoff/pending` lists. The pattern
+runs take a third of the CPU time and the longest of them sets the critical path.
 
 ## Repository
 
