@@ -14,7 +14,7 @@ GENERATED := macro/array.spice macro/row_decoder.spice macro/arntrack.spice macr
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 REPLICA_SCHEMATIC := cells/replica_column.spice cells/replica_cell.spice
 
-.PHONY: all build layout png checkerboard crossings test pytest signoff clean
+.PHONY: all build layout png checkerboard crossings dice datasheet test pytest signoff clean
 
 all: checkerboard
 
@@ -48,6 +48,23 @@ checkerboard: build
 # block benches at the crossings of the specification's ranges, outside CI
 crossings: build
 	signoff run crossings/crossings.toml -j 5
+
+# the model's trim search over 10,000 dice of each process, from trim bench runs at every corner,
+# outside CI; it also writes the logic bench's table of model dice
+DICE_CORNERS := tt ss_hot ss_cold ff_cold sf_cold
+DICE_RUN ?= the first samples of the trim bench runs of make dice on commit $(shell git rev-parse --short HEAD), $(shell date +%F)
+dice: build
+	for corner in $(DICE_CORNERS); do \
+		signoff sim signoff/arntrack.toml trim --corner $$corner --out build/dice/$$corner || exit 1; \
+	done
+	mkdir -p build/dice/trim
+	for corner in $(DICE_CORNERS); do cp -r build/dice/$$corner/spec/trim/$${corner}_sample_1 build/dice/trim/; done
+	$(PY) -m arntrack.dice build/dice/trim --run "$(DICE_RUN)" --report doc/model-dice.md --table tests/cases/model_dice.csv
+
+# the datasheet from a whole sign-off run: make datasheet RUN_NAME="fresh-clone CI run of commit ..."
+datasheet: $(PY)
+	$(VENV)/bin/pip install --quiet matplotlib
+	$(PY) scripts/gen_datasheet.py build/signoff/arntrack --run "$(RUN_NAME)" --replica-run build/signoff/replica_column
 
 pytest: $(PY)
 	$(PY) -m pytest -q tests

@@ -37,12 +37,12 @@ def stop_ns():
     return max(START_NS + CYCLE_NS, START_NS + read_ns(0) + PRECHARGE_LAG_NS + RESTORE_NS)
 
 
-def probes(code):
-    replica = f"xr{code}"
+def probes(label):
+    replica = f"xr{label}"
     return {
-        "start": f"start{code}",
-        "pre_b": f"pre_b{code}",
-        "sae": f"sae{code}",
+        "start": f"start{label}",
+        "pre_b": f"pre_b{label}",
+        "sae": f"sae{label}",
         "wl1": f"{replica}.wlr1",
         "wl2": f"{replica}.wlr2",
         "trip2": f"{replica}.x2",
@@ -51,12 +51,14 @@ def probes(code):
     }
 
 
-def supply(code):
+def supply(label):
     """The replica at the energy code has its own vddp source."""
-    return "vddr" if code == ENERGY_CODE else "vdd"
+    return "vddr" if label == ENERGY_CODE else "vdd"
 
 
-def deck(header, netlist, vdd, codes=CODES, stop=None):
+def deck(header, netlist, vdd, codes=CODES, stop=None, columns=None):
+    """Replica columns at the given codes, or at columns = {label: code} for several copies."""
+    columns = {code: code for code in codes} if columns is None else columns
     reset = stimulus.Waveform(start=1)
     reset.set(RESET_END_NS, 0)
 
@@ -73,41 +75,42 @@ def deck(header, netlist, vdd, codes=CODES, stop=None):
     ]
     lines += stimulus.driver_lines("reset", reset)
 
-    for code in codes:
+    for label, code in columns.items():
         start = stimulus.Waveform()
         start.set(START_NS, 1)
         start.set(START_NS + read_ns(code), 0)
         pre_b = stimulus.Waveform()
         pre_b.set(PRECHARGE_END_NS, 1)
         pre_b.set(START_NS + read_ns(code) + PRECHARGE_LAG_NS, 0)
-        lines += ["", f"* code {code}"]
+        lines += ["", f"* {label}: code {code}"]
         for bit in range(3):
-            lines += stimulus.static_lines(f"trim{bit}_{code}", (code >> bit) & 1)
+            lines += stimulus.static_lines(f"trim{bit}_{label}", (code >> bit) & 1)
         lines += [
-            f"v_start{code} start{code}_n 0 pwl({start.pwl()})",
-            f"v_pre_b{code} pre_b{code}_n 0 pwl({pre_b.pwl()})",
-            f"xdst{code} start{code}_n start{code} vdd 0 bench_driver",
-            f"xdpr{code} pre_b{code}_n pre_b{code} vdd 0 bench_driver",
-            f"xr{code} start{code} trim0_{code} trim1_{code} trim2_{code} reset sae{code} pre_b{code}"
-            f" {supply(code)} vdd 0 replica_column",
+            f"v_start{label} start{label}_n 0 pwl({start.pwl()})",
+            f"v_pre_b{label} pre_b{label}_n 0 pwl({pre_b.pwl()})",
+            f"xdst{label} start{label}_n start{label} vdd 0 bench_driver",
+            f"xdpr{label} pre_b{label}_n pre_b{label} vdd 0 bench_driver",
+            f"xr{label} start{label} trim0_{label} trim1_{label} trim2_{label} reset sae{label} pre_b{label}"
+            f" {supply(label)} vdd 0 replica_column",
         ]
 
         # sae load: the four sense amplifiers and the control's input
-        lines += [f"xsa{code}_{index} vdd vdd sae{code} sq{code}_{index} sqb{code}_{index} vdd 0 sense_amp"
+        lines += [f"xsa{label}_{index} vdd vdd sae{label} sq{label}_{index} sqb{label}_{index} vdd 0 sense_amp"
                   for index in range(SENSE_AMPS_PER_SAE)]
-        lines.append(f"xcontrol{code} sae{code} vdd 0 bench_load")
-        lines.append(f".ic v(xr{code}.rbl1)={vdd} v(xr{code}.rbl2)={vdd}")
+        lines.append(f"xcontrol{label} sae{label} vdd 0 bench_load")
+        lines.append(f".ic v(xr{label}.rbl1)={vdd} v(xr{label}.rbl2)={vdd}")
 
-    saved = [f"v({node})" for code in codes for node in probes(code).values()]
-    lines += ["", ".save i(vvddr) " + " ".join(saved)]
+    saved = [f"v({node})" for label in columns for node in probes(label).values()]
+    meter = "i(vvddr) " if ENERGY_CODE in columns else ""
+    lines += ["", ".save " + meter + " ".join(saved)]
     lines += [f".tran {STEP_NS}n {stop or stop_ns():.3f}n 0 {MAX_STEP_NS}n uic", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def code_timing(waves, code, vdd, restore=True):
-    """T_SAE, bitline part, lowest sub-bitline and SAE fall after precharge of one code, in s and V."""
+def code_timing(waves, label, vdd, restore=True):
+    """T_SAE, bitline part, lowest sub-bitline and SAE fall after precharge of one column, in s and V."""
     time = waves["time"]
-    names = probes(code)
+    names = probes(label)
 
     def wave(key):
         return measure.node_wave(waves, names[key])
@@ -120,7 +123,7 @@ def code_timing(waves, code, vdd, restore=True):
     t_trip2 = measure.crossing(time, wave("trip2"), half, "rise", after=t_wl2)
     t_sae = measure.crossing(time, wave("sae"), half, "rise", after=t_start)
     if not t_wl1 < t_wl2 < t_trip2 < t_sae:
-        raise measure.MeasureError(f"code {code}: stage events out of order")
+        raise measure.MeasureError(f"column {label}: stage events out of order")
     sae_off = None
     if restore:
         t_pre = measure.crossing(time, wave("pre_b"), half, "fall", after=t_sae)

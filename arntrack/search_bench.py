@@ -1,10 +1,10 @@
-"""The model's trim search at one process: block decks at 1.62 V, -40 C and 125 C feed the split
-equation of model.sense, and the tester's two passes and final code follow."""
+"""The model's trim search at one process: block decks at 1.62 V, -40 C and 125 C feed T_SAE
+(model.tsae) and the split (model.sense), and the tester's two passes and final code follow."""
 import pathlib
 
-from arntrack import measure, replica_bench, stimulus
-from arntrack.trim_bench import data_column, simulate
-from model import sense
+from arntrack import measure, replica_bench, replica_parts, stimulus
+from arntrack.trim_bench import ROOT, data_column, simulate
+from model import sense, tsae
 
 PASS_VDD = 1.62
 PASS_TEMPS = {"cold": -40, "hot": 125}
@@ -22,33 +22,38 @@ TSAE_LIMIT_S = ACCESS_LIMIT_S - OUTSIDE_TSAE_S
 
 # bitline capacitance probe: a bench current from the idle column's bitline
 PROBE_CURRENT_A = 20e-6
-PROBE_FROM_NS = 1.0
-PROBE_TO_NS = 2.0
+PROBE_FROM_NS = 4.5
+PROBE_TO_NS = 5.5
 SHARE_CODE = replica_bench.SHARE_CODE
-
-# The slow codes take longest to simulate, so the pass decks stop at code 3 and the fit
-# a + b/n carries T_SAE to codes 0 to 2.
-SEARCH_CODES = range(3, 8)
-PASS_STOP_NS = replica_bench.START_NS + replica_bench.read_ns(min(SEARCH_CODES))
+SENSE_AMPS_PER_SAE = 4
 
 
 def pass_deck(header, netlist, temp):
-    """The replica bench's columns at the search codes and the pass conditions, with a data column
-    on the share code's replica, bitcell copies for the read current and an idle column for C_BL."""
-    base = replica_bench.deck(header, netlist, PASS_VDD, SEARCH_CODES, PASS_STOP_NS)
-    include = f".include {header}"
-    if include not in base:
-        raise ValueError("replica deck does not include the header")
-    base = base.replace(include, f"{include}\n.temp {temp}\n.param vdd={PASS_VDD}", 1)
-    head, tail = base.split("\n.save ", 1)
-    saved, rest = tail.split("\n", 1)
+    """The replica's parts at the pass conditions, and for the split a data column on a replica at
+    the share code, bitcell copies for the read current and an idle column for C_BL."""
+    lines = [
+        f"arntrack trim search: replica parts and a data column at {temp} C",
+        f".include {header}",
+        f".temp {temp}",
+        f".param vdd={PASS_VDD}",
+        f".include {netlist}",
+        f".include {ROOT / 'macro' / 'bench.spice'}",
+        "",
+        "vdd vdd 0 {vdd}",
+    ]
+    lines += replica_parts.deck_lines(PASS_VDD)
 
     code = SHARE_CODE
-    lines = ["", "* data column on the share code's replica, and an idle one for C_BL"]
-    lines += stimulus.static_lines("lo", 0)
+    lines += ["", "* data column on a replica at the share code, and an idle one for C_BL"]
     lines += stimulus.static_lines("hi", 1)
+    lines += [f"xshare start {' '.join('hi' if (code >> bit) & 1 else 'lo' for bit in range(3))} reset"
+              " sae_share pre_b vdd vdd 0 replica_column",
+              ".ic v(xshare.rbl1)={vdd} v(xshare.rbl2)={vdd}"]
+    lines += [f"xsharesa{index} vdd vdd sae_share sq{index} sqb{index} vdd 0 sense_amp"
+              for index in range(1, SENSE_AMPS_PER_SAE)]
+    lines.append("xsharecontrol sae_share vdd 0 bench_load")
     lines += data_column()
-    lines.append(f"xdata start{code} pre_b{code} reset sae{code} lo hi vdd 0 trim_data_column")
+    lines.append("xdata start pre_b reset sae_share lo hi vdd 0 trim_data_column")
     lines.append(".ic v(xdata.xsel.q)=0 v(xdata.xsel.qb)={vdd} v(xdata.bl)={vdd} v(xdata.blb)={vdd}")
     lines.append("xidle lo hi reset lo lo hi vdd 0 trim_data_column")
     lines.append(".ic v(xidle.bl)={vdd} v(xidle.blb)={vdd}")
@@ -57,36 +62,40 @@ def pass_deck(header, netlist, temp):
 
     lines += ["", "* read current: bitcell copies holding 0 on bl, wordline at the supply"]
     for index in range(CELL_COPIES):
-        lines.append(f"vcell{index} vdd cbl{index} 0")
-        lines.append(f"xcell{index} cbl{index} vdd vdd vdd 0 bitcell")
-        lines.append(f".ic v(xcell{index}.q)=0 v(xcell{index}.qb)={{vdd}}")
+        lines.append(f"vbit{index} vdd cbl{index} 0")
+        lines.append(f"xbit{index} cbl{index} vdd vdd vdd 0 bitcell")
+        lines.append(f".ic v(xbit{index}.q)=0 v(xbit{index}.qb)={{vdd}}")
 
-    probes = ["v(xdata.wl)", "v(xdata.bl)", "v(xdata.blb)", "v(xdata.xsa.in)", "v(xdata.xsa.inb)",
-              "v(xidle.bl)"] + [f"i(vcell{index})" for index in range(CELL_COPIES)]
-    return "\n".join([head] + lines + [".save " + saved + " " + " ".join(probes), rest])
+    probes = ["sae_share", "xdata.wl", "xdata.bl", "xdata.blb", "xdata.xsa.in", "xdata.xsa.inb", "xidle.bl"]
+    saved = replica_parts.saved() + [f"v({node})" for node in probes]
+    saved += [f"i(vbit{index})" for index in range(CELL_COPIES)]
+    lines += ["", ".save " + " ".join(saved)]
+    lines += [f".tran 0.01n {replica_parts.stop_ns():.3f}n 0 0.02n uic", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def block_figures(waves, vdd):
-    """The model's inputs from one pass deck: T_SAE by code, wordline delay, read current and
-    its sigma, C_BL and the share of the split that reaches the sense amplifier."""
+    """The model's inputs from one pass deck: the replica's parts, and for the split the data
+    wordline's delay, the bitcell's read current and its sigma, C_BL and the share of the split
+    that reaches the sense amplifier."""
     time = waves["time"]
-    rows = {code: replica_bench.code_timing(waves, code, vdd, restore=False) for code in SEARCH_CODES}
 
     def wave(name):
         return measure.vector(waves, name)
 
-    start = rows[SHARE_CODE]["t_start"]
-    t_sae = start + rows[SHARE_CODE]["tsae"]
-    t_wordline = measure.crossing(time, wave("v(xdata.wl)"), vdd / 2, "rise", after=start)
+    half = vdd / 2
+    start = measure.crossing(time, wave("v(start)"), half, "rise", after=replica_parts.PRECHARGE_END_NS * 1e-9)
+    t_sae = measure.crossing(time, wave("v(sae_share)"), half, "rise", after=start)
+    t_wordline = measure.crossing(time, wave("v(xdata.wl)"), half, "rise", after=start)
     bitline = measure.split(time, wave("v(xdata.blb)"), wave("v(xdata.bl)"), t_sae)
     inputs = measure.split(time, wave("v(xdata.xsa.inb)"), wave("v(xdata.xsa.in)"), t_sae)
     if bitline <= 0:
         raise measure.MeasureError("the data column did not split")
 
     # the cells' current settles within the first nanosecond from the .ic state
-    at = PROBE_TO_NS * 1e-9
+    at = PROBE_FROM_NS * 1e-9
     # each meter carries its cell's read current from the supply into the bitline
-    currents = [measure.value_at(time, wave(f"i(vcell{index})"), at) for index in range(CELL_COPIES)]
+    currents = [measure.value_at(time, wave(f"i(vbit{index})"), at) for index in range(CELL_COPIES)]
     if min(currents) <= 0:
         raise measure.MeasureError("a cell draws no read current")
     fall = (measure.value_at(time, wave("v(xidle.bl)"), PROBE_FROM_NS * 1e-9)
@@ -95,11 +104,8 @@ def block_figures(waves, vdd):
         raise measure.MeasureError("the probed bitline did not fall")
     c_bl = PROBE_CURRENT_A * (PROBE_TO_NS - PROBE_FROM_NS) * 1e-9 / fall
 
-    a, b = measure.fit_inverse([sense.on_cells(code) for code in SEARCH_CODES],
-                               [rows[code]["tsae"] for code in SEARCH_CODES])
     return {
-        "tsae": {code: rows[code]["tsae"] for code in SEARCH_CODES},
-        "fit": (a, b),
+        "parts": replica_parts.figures(waves, vdd),
         "wordline": t_wordline - start,
         "i_cell": sum(currents) / len(currents),
         "i_cell_sigma": measure.sigma(currents),
@@ -109,16 +115,15 @@ def block_figures(waves, vdd):
 
 
 def model_split(code, blocks):
-    a, b = blocks["fit"]
-    tsae = a + b / sense.on_cells(code)
-    return sense.weakest_split(tsae, blocks["wordline"], blocks["i_cell"],
+    t_sae = tsae.tsae_mean(sense.on_cells(code), blocks["parts"])
+    return sense.weakest_split(t_sae, blocks["wordline"], blocks["i_cell"],
                                blocks["i_cell_sigma"], blocks["c_bl"], blocks["share"])
 
 
 def slowest_fast_enough(blocks):
-    """Slowest code whose fitted T_SAE still fits the access limit; 8 where none does."""
-    a, b = blocks["fit"]
-    fast = [code for code in sense.CODES if a + b / sense.on_cells(code) <= TSAE_LIMIT_S]
+    """Slowest code whose model T_SAE still fits the access limit; 8 where none does."""
+    fast = [code for code in sense.CODES
+            if tsae.tsae_mean(sense.on_cells(code), blocks["parts"]) <= TSAE_LIMIT_S]
     return min(fast) if fast else len(sense.CODES)
 
 
@@ -128,7 +133,7 @@ def search(header, netlist, folder):
     results = {}
     for name, temp in PASS_TEMPS.items():
         text = pass_deck(header, netlist, temp)
-        waves = simulate(pathlib.Path(folder), text, PASS_STOP_NS, f"search_{name}")
+        waves = simulate(pathlib.Path(folder), text, replica_parts.stop_ns(), f"search_{name}")
         blocks = block_figures(waves, PASS_VDD)
         found = sense.first_passing_code(lambda code: model_split(code, blocks) >= REQUIRED_INPUT_V)
         results[name] = {"blocks": blocks, "found": found, "boundary": slowest_fast_enough(blocks)}

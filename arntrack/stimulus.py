@@ -13,6 +13,9 @@ class Waveform:
     def set(self, time_ns, level):
         if time_ns < self.changes[-1][0]:
             raise ValueError(f"change at {time_ns} ns is earlier than the last one")
+        # a second setting at the same instant replaces the first, so the PWL never runs backwards
+        if len(self.changes) > 1 and time_ns == self.changes[-1][0]:
+            self.changes.pop()
         if level != self.changes[-1][1]:
             self.changes.append((time_ns, level))
 

@@ -1,8 +1,11 @@
-"""Trim bench: the model's trim search at the corner's process, then K mismatch copies of the
-replica column, each with a data column, at the code found."""
+"""Trim bench: the model's trim search at the corner's process, the model's T_SAE against replica
+columns at the eight codes, then K mismatch copies of the replica column, each with a data column,
+at the code found."""
 import argparse
 import csv
 import importlib.util
+import json
+import math
 import os
 import pathlib
 import subprocess
@@ -25,6 +28,13 @@ MAX_STEP_NS = 0.02
 ROWS = 16
 WORD_BITS = 4
 SENSE_AMPS_PER_SAE = 4
+
+# model against transistors: one replica column at each middle code, and copies at the ends,
+# where the spread law is compared; each deck stops a margin past the model's slowest T_SAE
+CODES = range(8)
+SPREAD_CODES = (0, 7)
+SPREAD_COPIES = 3
+STOP_MARGIN = 1.4
 
 
 def array_loads():
@@ -218,6 +228,55 @@ def figures(rows):
     }
 
 
+def replica_runs(header, netlist, folder, vdd, name, columns, slowest_s):
+    """T_SAE of each replica column, keyed by code."""
+    from arntrack import replica_bench
+
+    stop = replica_bench.START_NS + STOP_MARGIN * slowest_s * 1e9 + 1.0
+    waves = simulate(folder, replica_bench.deck(header, netlist, vdd, columns=columns, stop=stop), stop, name)
+    measured = {}
+    for label, code in columns.items():
+        row = replica_bench.code_timing(waves, label, vdd, restore=False)
+        measured.setdefault(code, []).append(row["tsae"])
+    return measured
+
+
+def agreement(header, netlist, folder, vdd, parts=None):
+    """The model's T_SAE from the replica's parts at this corner against the transistors at the
+    eight codes, and both spreads at the end codes. A search pass run at this corner's supply and
+    temperature gives its parts, and no parts deck is run."""
+    from arntrack import replica_parts
+    from model import sense, tsae
+
+    if parts is None:
+        text = replica_parts.deck(header, netlist, ROOT / "macro" / "bench.spice", vdd)
+        parts = replica_parts.figures(simulate(folder, text, replica_parts.stop_ns(), "parts"), vdd)
+    model = {code: tsae.tsae_mean(sense.on_cells(code), parts) for code in CODES}
+
+    middle = [code for code in CODES if code not in SPREAD_CODES]
+    measured = replica_runs(header, netlist, folder, vdd, "codes", {f"c{code}": code for code in middle},
+                            max(model[code] for code in middle))
+    spread = {f"c{code}_{copy}": code for code in SPREAD_CODES for copy in range(SPREAD_COPIES)}
+    measured.update(replica_runs(header, netlist, folder, vdd, "spread", spread,
+                                 max(model[code] for code in SPREAD_CODES)))
+
+    result = {}
+    for code in CODES:
+        result[f"model_tsae_code{code}_ns"] = 1e9 * model[code]
+        result[f"tsae_code{code}_ns"] = 1e9 * sum(measured[code]) / len(measured[code])
+    errors = [sense.tsae_error_pct(model[code], 1e-9 * result[f"tsae_code{code}_ns"]) for code in CODES]
+    result["tsae_error_pct"] = max(errors)
+    for code in SPREAD_CODES:
+        result[f"model_sigma_code{code}_pct"] = 100 * tsae.tsae_sigma_over_mean(sense.on_cells(code), parts)
+        result[f"sigma_code{code}_pct"] = measure.sigma_over_mean_pct(measured[code])
+    result["model_trip_mv"] = 1e3 * parts["trip"][1]
+    result["model_trip_sigma_mv"] = 1e3 * parts["trip_sigma"]
+    result["model_rbl_ff"] = 1e15 * parts["c_rbl"][1]
+    result["model_off_cell_ff"] = 1e15 * parts["c_off_cell"]
+    result["model_cell_ua"] = 1e6 * parts["cell_currents"][0]
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", type=int, choices=range(8),
@@ -232,11 +291,17 @@ def main(argv=None):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
     code = args.code
+    corner_parts = None
     if code is None:
         from arntrack import search_bench
 
         code, flag, passes = search_bench.search(header, netlist, folder)
+        # the model dice (make dice) start from these block figures
+        (folder / "search.json").write_text(json.dumps({name: result["blocks"] for name, result in passes.items()}))
         for name, result in passes.items():
+            if (math.isclose(vdd, search_bench.PASS_VDD)
+                    and math.isclose(float(os.environ["SIGNOFF_TEMP"]), search_bench.PASS_TEMPS[name])):
+                corner_parts = result["blocks"]["parts"]
             found, valid = result["found"]
             blocks = result["blocks"]
             print(f"{name}_code = {found if valid else -1}")
@@ -246,10 +311,14 @@ def main(argv=None):
             print(f"{name}_bitline_ff = {1e15 * blocks['c_bl']:.4g}")
             print(f"{name}_input_share_pct = {100 * blocks['share']:.4g}")
         print(f"flag = {int(flag)}")
-        if flag:
-            # a flagged die has no code to ship, so no split is printed
-            print("code = -1")
-            return
+
+    for name, value in agreement(header, netlist, folder, vdd, corner_parts).items():
+        print(f"{name} = {value:.4g}")
+
+    if args.code is None and flag:
+        # a flagged die has no code to ship, so no split is printed
+        print("code = -1")
+        return
     print(f"code = {code}")
 
     text = deck(header, netlist, vdd, code, args.copies)

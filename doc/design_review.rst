@@ -30,10 +30,11 @@ First review
        bitline and sub-bitline, so C_BL/I_cell is near 4 ns and the bitline part of T_SAE is at
        least three times the gate part at code 6. Stage inverter and SAE driver are sized for
        matching.
-     - trim bench prints ``bitline_share_pct`` under the project row ``bitline_share`` (75 % or
-       more at code 6, every corner), and the split and spread rows. The model's agreement over
-       eight codes and the drawn replica bench come later.
-     - partly
+     - replica bench prints ``bitline_share_pct`` under the project row ``bitline_share`` (75 % or
+       more at code 6, every corner), the trim bench the split and spread rows and
+       ``tsae_error_pct``, the model's error over the eight codes (``model_agreement``), on the
+       drawn and extracted replica column
+     - yes
    * - R2
      - With one select bus, an nfet read path passes a bitline at 1.4 V as about 0.8 V, and a pfet
        write path stops the bitline near 1 V, so the cell does not flip at sf_cold.
@@ -57,14 +58,14 @@ First review
        counter stops at 0.
      - logic bench cases (7 and 7 give 6, 1 and 4 give 0, 0 and 4 flag, no pass flags), trim
        bench flag at every corner
-     - no
+     - yes
    * - R5
      - A reset during the hot soak clears the cold result, and the hot pass is taken for both.
      - medium
      - The pass is an input, each pass reports its code with a valid bit, the final code needs
        both since the last reset, and cs is held low in reset.
      - logic bench reset test in every state, failing on any X
-     - no
+     - yes
    * - R6
      - A single reset pulse leaves a window for a clock edge against clamped wordlines, power-up
        with wake high has no reset, control latches can wake with wl_en set, and decayed
@@ -140,8 +141,8 @@ Second review
      - high
      - The search must flag any final code slower than the slowest code at which the read bench
        meets 6 ns, with both sides of that boundary in the logic bench.
-     - logic bench
-     - no
+     - logic bench, with final codes equal to and one below the access limit
+     - yes
    * - S5
      - Waking with clk high lets the cs and we flip-flops come up as a write, and the control opens
        a random row when the reset releases.
@@ -178,8 +179,9 @@ first build's netlists and a few scratch decks of the kit's models. Four faults 
        pfet with a small input load, then a NAND and a buffer for the next wordline. The
        bitline share row keeps its definition, and its ``about`` says the handover is inside it.
      - replica bench prints T_SAE at the eight codes, a, b and the tracking share at every
-       corner. The model's agreement over the eight codes is not built yet.
-     - partly
+       corner. The model takes each handover's delay from a ramp deck at the sub-bitline's slope,
+       and the trim bench prints its error over the eight codes (``model_agreement``).
+     - yes
    * - R10
      - The plan's energy budget recomputes to 2.8 to 3.3 pJ, since a local wordline and its copy,
        the column-select line and the SAE output stage each cost more than budgeted, and the

@@ -1,10 +1,9 @@
-"""Sense timing and split of the dual replica bitline, and the production trim search."""
+"""Split of the weakest tested bit, the production trim search, and the model's error."""
 import math
 
 from scipy.stats import norm
 
 CODES = range(8)
-STAGES = 2
 
 # a checkerboard and its inverse read every bit of 16 words once each way
 TESTED_BITS = 64
@@ -12,13 +11,6 @@ TESTED_BITS = 64
 
 def on_cells(code):
     return code + 1
-
-
-def tsae_mean(code, gates_s, c_rbl_f, dv_trip_v, i_cell_a, stages=STAGES):
-    """T_SAE = t_gates + m * C_RBL * dV_trip / (n * I_cell)."""
-    if c_rbl_f <= 0 or dv_trip_v <= 0 or i_cell_a <= 0:
-        raise ValueError("C_RBL, dV_trip and I_cell must be positive")
-    return gates_s + stages * c_rbl_f * dv_trip_v / (on_cells(code) * i_cell_a)
 
 
 def weakest_sigmas(bits=TESTED_BITS):

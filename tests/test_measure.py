@@ -229,3 +229,18 @@ def test_figures_from_copies():
     assert figures["tsae_sigma_pct"] == pytest.approx(100 * math.sqrt(2) * 0.1e-9 / 2.1e-9)
     assert figures["code_bitline_share_pct"] == pytest.approx(100 * 1.7 / 2.1)
     assert figures["tsae_ns"] == pytest.approx(2.1)
+
+
+def test_waveform_setting_twice_at_one_instant_keeps_the_last():
+    from arntrack import stimulus
+
+    pin = stimulus.Waveform()
+    pin.set(5.0, 1)
+    pin.set(45.3, 0)
+    pin.set(45.3, 1)
+    assert pin.changes == [(0.0, 0), (5.0, 1)]
+    pin.set(50.0, 0)
+    pin.set(50.0, 0)
+    assert pin.changes == [(0.0, 0), (5.0, 1), (50.0, 0)]
+    times = [float(point.split("n")[0]) for point in pin.pwl().split()[::2]]
+    assert times == sorted(times)

@@ -5,14 +5,6 @@ import pytest
 from model import sense
 
 
-def test_tsae_mean_scales_with_one_over_n():
-    # 2 stages x 100 fF x 0.8 V / (4 x 20 uA) = 2 ns, plus 0.5 ns of gates
-    assert sense.tsae_mean(3, 0.5e-9, 100e-15, 0.8, 20e-6) == pytest.approx(2.5e-9)
-    assert sense.tsae_mean(7, 0.5e-9, 100e-15, 0.8, 20e-6) == pytest.approx(1.5e-9)
-    with pytest.raises(ValueError):
-        sense.tsae_mean(3, 0.5e-9, 100e-15, 0.8, -20e-6)
-
-
 def test_weakest_of_many_sits_lower():
     assert sense.weakest_sigmas(1) == pytest.approx(0.0, abs=1e-12)
     assert sense.weakest_sigmas(64) == pytest.approx(2.30, abs=0.02)

@@ -4,13 +4,24 @@ from arntrack import search_bench
 from model import sense
 
 
+def replica(fixed=1.0e-9, bitline=7.0e-9):
+    """Replica parts whose T_SAE is fixed + bitline / n: wordline and handovers share the fixed
+    part, and each stage's fall at constant current takes bitline / 2n."""
+    current, trip = 20e-6, 0.5
+    c_rbl = bitline / 2 * current / trip
+    table = [(1e6, fixed / 4), (1e12, fixed / 4)]
+    return {"wordline": fixed / 2, "cell_lag": 0.0, "cell_drops": [0.0, 1.0], "cell_currents": [current] * 2,
+            "cell_sigmas": [0.2e-6] * 2, "trip": {1: trip, 2: trip}, "trip_sigma": 0.0, "c_off_cell": 0.0, "c_rbl": {1: c_rbl, 2: c_rbl},
+            "handover": {1: table, 2: table}}
+
+
 def blocks(a=1.0e-9, b=7.0e-9, wordline=0.4e-9, i_cell=20e-6, sigma=1e-6, c_bl=140e-15,
            share=0.9):
-    return {"fit": (a, b), "wordline": wordline, "i_cell": i_cell, "i_cell_sigma": sigma,
+    return {"parts": replica(a, b), "wordline": wordline, "i_cell": i_cell, "i_cell_sigma": sigma,
             "c_bl": c_bl, "share": share}
 
 
-def test_model_split_follows_the_fit():
+def test_model_split_follows_the_replica_model():
     # code 6: T_SAE = 1 + 7/7 = 2 ns, so the weakest cell discharges for 1.6 ns
     weakest = 20e-6 - sense.weakest_sigmas() * 1e-6
     expected = weakest * 1.6e-9 / 140e-15 * 0.9

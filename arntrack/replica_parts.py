@@ -1,0 +1,265 @@
+"""Block decks of the replica column's parts, for the T_SAE model: the start path to wlr1, the
+replica cell's read current against its sub-bitline level, each sub-bitline's capacitance, each
+stage handover's delay against the slope of its input, and the spread of its trip level."""
+import pathlib
+
+import numpy as np
+
+from arntrack import measure, stimulus
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+SENSE_AMPS_PER_SAE = 4
+CELLS = 8
+
+# bench timing, ns
+RESET_END_NS = 2.0
+PRECHARGE_END_NS = 3.0
+START_NS = 3.3
+RAMP_NS = 4.0
+
+# replica cell read current, metered at these drops of rbl below the supply
+CELL_COPIES = 8
+CELL_DROPS_V = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25)
+CELL_STEP_NS = 1.0
+CELL_FULL_NS = 1.5
+HOLD_OHMS = 100
+
+# sub-bitline capacitance: a bench current drawn from an idle sub-bitline
+PROBE_CURRENT_A = 100e-6
+PROBE_NS = 2.0
+PROBE_EDGE_S = 0.05e-9
+
+# Handover ramps, V/ns, from below n = 1 at ss_hot (0.1) to above n = 8 at ff_cold (4). rbl is driven
+# through a resistor, and the slope and the trip crossing are read off rbl itself. Each ramp
+# drops quickly by PREDROP_V first, since nothing conducts in the stage until rbl is near its trip.
+RAMP_SLOPES = (0.085, 0.18, 0.45, 1.2, 6.0)
+RAMP_OHMS = 1000
+PREDROP_V = 0.15
+PREDROP_SLOPE = 1.0
+RAMP_TAIL_NS = 1.5
+MAX_TRIP_V = 1.25
+OUTPUT_NODES = {1: "xph{index}.wlr2", 2: "sae_ph{index}"}
+LOWEST_TRIP_V = PREDROP_V + 0.1
+
+# Trip level spread: copies of stage 1's tripping gate, NAND and buffer, typed from the replica
+# column's own lines, on one slow ramp, precharged as in the column and with reset held off.
+TRIP_COPIES = 16
+TRIP_DEVICES = ("XT1E", "XT1P", "XT1C", "XY1A", "XY1B", "XY1C", "XY1D", "XY1E", "XY1F", "XB1N", "XB1P")
+TRIP_NETS = {"resetb": "vdd", "vddp": "vdd", "rbl1": "rbl", "wlr2": "out"}
+
+
+def stop_ns():
+    return (RAMP_NS + PREDROP_V / PREDROP_SLOPE + (MAX_TRIP_V - PREDROP_V) / min(RAMP_SLOPES)
+            + RAMP_TAIL_NS)
+
+
+def _column(name, start, sae_load=False):
+    """One replica column at code 0 with its own precharge driver, so that every column's pre_b
+    has settled before its ramps; no part here lets its cells discharge their own sub-bitline."""
+    lines = [f"xdpr{name} pre_b_n pre_b_{name} vdd 0 bench_driver",
+             f"x{name} {start} lo lo lo reset sae_{name} pre_b_{name} vdd vdd 0 replica_column"]
+    if sae_load:
+        lines += [f"x{name}sa{index} vdd vdd sae_{name} q_{name}{index} qb_{name}{index} vdd 0 sense_amp"
+                  for index in range(SENSE_AMPS_PER_SAE)]
+        lines.append(f"x{name}control sae_{name} vdd 0 bench_load")
+    return lines
+
+
+def _ramp(name, node, slope, vdd):
+    """From RAMP_NS, a quick drop by PREDROP_V, then a fall at slope to ground, behind the source
+    resistance."""
+    knee = RAMP_NS + PREDROP_V / PREDROP_SLOPE
+    end = knee + (vdd - PREDROP_V) / slope
+    return [f"v{name} {name}_src 0 pwl(0 {{vdd}} {RAMP_NS}n {{vdd}} {knee:.4f}n {{vdd - {PREDROP_V}}} "
+            f"{end:.4f}n 0)",
+            f"r{name} {name}_src {node} {RAMP_OHMS}"]
+
+
+def trip_copy_lines(schematic=ROOT / "cells" / "replica_column.spice"):
+    """Subcircuit trip_copy (rbl out pre pre_b vdd vss): stage 1's handover, device for device."""
+    devices = {}
+    for line in pathlib.Path(schematic).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] in TRIP_DEVICES:
+            nets = [TRIP_NETS.get(net, net) for net in fields[1:5]]
+            devices[fields[0]] = " ".join([fields[0], *nets, *fields[5:]])
+    missing = [name for name in TRIP_DEVICES if name not in devices]
+    if missing:
+        raise ValueError(f"replica column lacks {', '.join(missing)}")
+    return [".subckt trip_copy rbl out pre pre_b vdd vss", *(devices[name] for name in TRIP_DEVICES),
+            ".ends trip_copy"]
+
+
+def deck_lines(vdd):
+    """Lines of every part, to follow the header, netlist and bench includes of a deck."""
+    start = stimulus.Waveform()
+    start.set(START_NS, 1)
+    pre_b = stimulus.Waveform()
+    pre_b.set(PRECHARGE_END_NS, 1)
+    reset = stimulus.Waveform(start=1)
+    reset.set(RESET_END_NS, 0)
+
+    lines = ["", "* replica parts: shared pins"]
+    lines += stimulus.static_lines("lo", 0)
+    lines += stimulus.driver_lines("reset", reset)
+    lines += [f"v_start start_n 0 pwl({start.pwl()})", f"v_pre_b pre_b_n 0 pwl({pre_b.pwl()})",
+              "xdst start_n start vdd 0 bench_driver", "xdpr pre_b_n pre_b vdd 0 bench_driver"]
+
+    # start path: rbl1 held at the supply through a meter, so wlr1 rises into its cells' gates,
+    # nothing trips, and the on-cell's current shows how long it lags its wordline
+    lines += ["", "* start path to wlr1"]
+    lines += _column("pw", "start")
+    lines += [f"vhold pw_rbl1 0 {{vdd}}", f"rhold pw_rbl1 xpw.rbl1 {HOLD_OHMS}"]
+
+    # cell current: the replica cell reading with wl and on at the supply, rbl stepped down
+    levels = " ".join(f"{RAMP_NS + index * CELL_STEP_NS:.3f}n {{vdd - {drop}}} "
+                      f"{RAMP_NS + (index + 1) * CELL_STEP_NS - 0.1:.3f}n {{vdd - {drop}}}"
+                      for index, drop in enumerate(CELL_DROPS_V))
+    lines += ["", "* replica cell read current against rbl", f"vcellrbl cellrbl 0 pwl(0 {{vdd}} {levels})"]
+    for index in range(CELL_COPIES):
+        lines += [f"vcell{index} cellrbl crbl{index} 0", f"xcell{index} crbl{index} vdd vdd vdd 0 replica_cell"]
+
+    # sub-bitline capacitance: start low, so wlr1 stays low and the cells only load rbl1
+    lines += ["", "* sub-bitline capacitance probes"]
+    edge = PROBE_EDGE_S * 1e9
+    probe = (f"pwl(0 0 {RAMP_NS}n 0 {RAMP_NS + edge}n {PROBE_CURRENT_A} {RAMP_NS + PROBE_NS}n "
+             f"{PROBE_CURRENT_A} {RAMP_NS + PROBE_NS + edge}n 0)")
+    for stage in (1, 2):
+        lines += _column(f"pc{stage}", "lo")
+        lines.append(f"iprobe{stage} xpc{stage}.rbl{stage} 0 {probe}")
+        lines.append(f".ic v(xpc{stage}.rbl1)={vdd} v(xpc{stage}.rbl2)={vdd}")
+
+    # The same probe on a column at code 0 with its wordline up: the seven off-cells' floating
+    # inner nodes charge through their pass gates and give that charge back as rbl falls.
+    lines += _column("pcw", "start")
+    lines.append(f"iprobew xpcw.rbl1 0 {probe}")
+    lines.append(f".ic v(xpcw.rbl1)={vdd} v(xpcw.rbl2)={vdd}")
+
+    # trip level spread: the copies share one slow ramp, each with its own mismatch
+    lines += ["", "* trip level copies"] + trip_copy_lines()
+    lines += _ramp("trip", "triprbl", min(RAMP_SLOPES), vdd)
+    lines += ["xdtrippb pre_b_n trippb vdd 0 bench_driver", "xdtrippre trippb trippre vdd 0 bench_driver"]
+    lines += [f"xtrip{index} triprbl tripout{index} trippre trippb vdd 0 trip_copy" for index in range(TRIP_COPIES)]
+
+    # handovers: both sub-bitlines of one column ramped at once, start low
+    lines += ["", "* stage handovers against the slope of their input"]
+    for index, slope in enumerate(RAMP_SLOPES):
+        name = f"ph{index}"
+        lines += _column(name, "lo", sae_load=True)
+        for stage in (1, 2):
+            lines += _ramp(f"r{index}_{stage}", f"x{name}.rbl{stage}", slope, vdd)
+    return lines
+
+
+def deck(header, netlist, bench, vdd, title="arntrack replica parts"):
+    lines = [title, f".include {header}", f".include {netlist}", f".include {bench}", "",
+             "vdd vdd 0 {vdd}"]
+    lines += deck_lines(vdd)
+    lines += ["", ".save " + " ".join(saved())]
+    lines += [f".tran 0.01n {stop_ns():.3f}n 0 0.02n uic", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def saved():
+    nodes = ["start", "xpw.wlr1", "triprbl"] + [f"tripout{index}" for index in range(TRIP_COPIES)]
+    nodes += [f"xpc{stage}.rbl{stage}" for stage in (1, 2)] + ["xpcw.rbl1"]
+    for index in range(len(RAMP_SLOPES)):
+        name = f"xph{index}"
+        nodes += [f"{name}.rbl1", f"{name}.rbl2", f"{name}.wlr2", f"sae_ph{index}"]
+    return [f"v({node})" for node in nodes] + ["i(vhold)"] + [f"i(vcell{index})" for index in range(CELL_COPIES)]
+
+
+def figures(waves, vdd):
+    """The model's replica inputs from one parts run, in s, V, A and F."""
+    time = waves["time"]
+
+    def wave(node):
+        return measure.node_wave(waves, node)
+
+    half = vdd / 2
+    settled = PRECHARGE_END_NS * 1e-9
+
+    # A stage's cells reach half their read current a lag after their wordline's 50 % point, so its
+    # fall starts then. The hold source delivers the cell's current, so its own current is negative.
+    t_start = measure.crossing(time, wave("start"), half, "rise", after=settled)
+    t_wordline = measure.crossing(time, wave("xpw.wlr1"), half, "rise", after=t_start)
+    drawn = -measure.vector(waves, "i(vhold)")
+    full = measure.value_at(time, drawn, t_wordline + CELL_FULL_NS * 1e-9)
+    if full <= 0:
+        raise measure.MeasureError("the on-cell draws no current from the held sub-bitline")
+    cell_lag = measure.crossing(time, drawn, full / 2, "rise", after=t_wordline) - t_wordline
+
+    # each meter carries its cell's read current from rbl into the cell
+    levels, means, sigmas = [], [], []
+    for index, drop in enumerate(CELL_DROPS_V):
+        at = (RAMP_NS + (index + 1) * CELL_STEP_NS - 0.2) * 1e-9
+        currents = [measure.value_at(time, measure.vector(waves, f"i(vcell{copy})"), at)
+                    for copy in range(CELL_COPIES)]
+        if min(currents) <= 0:
+            raise measure.MeasureError("a replica cell draws no read current")
+        levels.append(drop)
+        means.append(sum(currents) / len(currents))
+        sigmas.append(measure.sigma(currents))
+
+    # The trip drop is where the stage output switches on the slowest ramp, the handover's transfer
+    # curve, since the tripping gate's output is a dynamic node with no DC level. Each handover
+    # delay then runs from rbl's crossing of that level to the output.
+    slowest = RAMP_SLOPES.index(min(RAMP_SLOPES))
+    trips, handovers = {}, {}
+    for stage in (1, 2):
+        t_switch = measure.crossing(time, wave(OUTPUT_NODES[stage].format(index=slowest)), half, "rise",
+                                    after=settled)
+        trip = vdd - measure.value_at(time, wave(f"xph{slowest}.rbl{stage}"), t_switch)
+        if not LOWEST_TRIP_V < trip < MAX_TRIP_V:
+            raise measure.MeasureError(f"stage {stage} trips at a drop of {trip:.3f} V")
+        trips[stage] = trip
+        rows = []
+        for index in range(len(RAMP_SLOPES)):
+            rbl = wave(f"xph{index}.rbl{stage}")
+            t_cross = measure.crossing(time, rbl, vdd - trip, "fall", after=settled)
+            # slope at the trip level, over 50 mV either side
+            t_above = measure.crossing(time, rbl, vdd - trip + 0.05, "fall", after=settled)
+            t_below = measure.crossing(time, rbl, vdd - trip - 0.05, "fall", after=t_above)
+            slope = 0.1 / (t_below - t_above)
+            t_out = measure.crossing(time, wave(OUTPUT_NODES[stage].format(index=index)), half, "rise",
+                                     after=settled)
+            rows.append((slope, t_out - t_cross))
+        handovers[stage] = sorted(rows)
+
+    trip_levels = []
+    for index in range(TRIP_COPIES):
+        t_switch = measure.crossing(time, wave(f"tripout{index}"), half, "rise", after=settled)
+        trip_levels.append(vdd - measure.value_at(time, wave("triprbl"), t_switch))
+
+    capacitance = {}
+    for stage in (1, 2):
+        rbl = wave(f"xpc{stage}.rbl{stage}")
+        begin = measure.crossing(time, rbl, vdd - 0.02, "fall", after=settled)
+        end = measure.crossing(time, rbl, vdd - trips[stage], "fall", after=begin)
+        capacitance[stage] = PROBE_CURRENT_A * (end - begin) / (trips[stage] - 0.02)
+
+    # with the wordline up, the on-cell's current, from the cell deck at rbl's level, adds to the probe's
+    rbl = wave("xpcw.rbl1")
+    begin = measure.crossing(time, rbl, vdd - 0.02, "fall", after=settled)
+    end = measure.crossing(time, rbl, vdd - trips[1], "fall", after=begin)
+    inside = (time > begin) & (time < end)
+    window = np.concatenate(([begin], time[inside], [end]))
+    drops = vdd - np.interp(window, time, rbl)
+    cell = np.interp(drops, levels, means)
+    probe = PROBE_CURRENT_A * np.clip((window - RAMP_NS * 1e-9) / PROBE_EDGE_S, 0, 1)
+    charge = float(np.trapezoid(probe + cell, window))
+    off_cell = (charge / (trips[1] - 0.02) - capacitance[1]) / (CELLS - 1)
+
+    return {
+        "wordline": t_wordline - t_start,
+        "cell_lag": cell_lag,
+        "cell_drops": levels,
+        "cell_currents": means,
+        "cell_sigmas": sigmas,
+        "trip": trips,
+        "trip_sigma": measure.sigma(trip_levels),
+        "handover": handovers,
+        "c_rbl": capacitance,
+        "c_off_cell": off_cell,
+    }

@@ -1,0 +1,130 @@
+import numpy as np
+import pytest
+
+from arntrack import replica_parts as parts
+from arntrack.measure import MeasureError
+
+VDD = 1.8
+TRIP = 0.6
+DELAYS = [0.0, 0.5e-9, 0.4e-9, 0.3e-9, 0.2e-9]
+TIME = np.arange(0, 40e-9, 1e-12)
+
+
+def step(at, width=0.1e-9, low=0.0, high=VDD):
+    """Linear edge from low to high, starting at `at`."""
+    return low + (high - low) * np.clip((TIME - at) / width, 0, 1)
+
+
+def fall(start, slope):
+    """rbl falling from the supply at slope V/s from start."""
+    return VDD - slope * np.clip(TIME - start, 0, None)
+
+
+def loaded_fall(c_effective):
+    """rbl of the code-0 column with its wordline up: the probe and the on-cell, whose current
+    follows the cell meters' mean (20.35 uA, less 1 uA for each 0.25 V of drop), into C."""
+    rbl = np.full_like(TIME, VDD)
+    start = parts.RAMP_NS * 1e-9
+    for index in range(1, TIME.size):
+        t = TIME[index - 1]
+        if t < start:
+            continue
+        probe = parts.PROBE_CURRENT_A * min((t - start) / parts.PROBE_EDGE_S, 1.0)
+        drop = VDD - rbl[index - 1]
+        cell = 20.35e-6 - 1e-6 * drop / 0.25
+        rbl[index] = rbl[index - 1] - (probe + cell) * (TIME[index] - t) / c_effective
+    return rbl
+
+
+def waves(c_rbl=100e-15, lag=0.25e-9, trip_offsets=None, delays=DELAYS, off_cell=2e-15):
+    """A parts run with known answers: wordline 0.4 ns, the cell lag, the trip drop, each
+    handover's delay and C_RBL."""
+    data = {"time": TIME}
+    data["v(start)"] = step(3.3e-9)
+    data["v(xpw.wlr1)"] = step(3.7e-9)
+    # cell current ramps to 20 uA, crossing half at wlr1's 50 % point plus the lag
+    wordline_half = 3.75e-9
+    current = 20e-6 * np.clip((TIME - (wordline_half + lag - 0.1e-9)) / 0.2e-9, 0, 1)
+    data["i(vhold)"] = -current
+
+    # cell meters: copy k draws 20 uA + k x 0.1 uA, less 1 uA for each step of rbl
+    steps = np.floor(np.clip(TIME - parts.RAMP_NS * 1e-9, 0, None) / (parts.CELL_STEP_NS * 1e-9))
+    for copy in range(parts.CELL_COPIES):
+        data[f"i(vcell{copy})"] = 20e-6 + copy * 0.1e-6 - 1e-6 * steps
+
+    ramp_start = parts.RAMP_NS * 1e-9
+    for index, slope_ns in enumerate(parts.RAMP_SLOPES):
+        slope = slope_ns * 1e9
+        t_cross = ramp_start + TRIP / slope
+        for stage in (1, 2):
+            data[f"v(xph{index}.rbl{stage})"] = fall(ramp_start, slope)
+        switch = t_cross + delays[index] - 0.05e-9
+        data[f"v(xph{index}.wlr2)"] = step(switch)
+        data[f"v(sae_ph{index})"] = step(switch)
+
+    slowest = min(parts.RAMP_SLOPES) * 1e9
+    data["v(triprbl)"] = fall(ramp_start, slowest)
+    offsets = trip_offsets if trip_offsets is not None else [0.0] * parts.TRIP_COPIES
+    for index, offset in enumerate(offsets):
+        data[f"v(tripout{index})"] = step(ramp_start + (TRIP + offset) / slowest - 0.05e-9)
+
+    for stage in (1, 2):
+        data[f"v(xpc{stage}.rbl{stage})"] = fall(ramp_start, parts.PROBE_CURRENT_A / c_rbl)
+    data["v(xpcw.rbl1)"] = loaded_fall(c_rbl + (parts.CELLS - 1) * off_cell)
+    return data
+
+
+def test_known_parts_come_back():
+    offsets = [0.01 * (index % 2) for index in range(parts.TRIP_COPIES)]
+    figures = parts.figures(waves(trip_offsets=offsets), VDD)
+    assert figures["wordline"] == pytest.approx(0.4e-9, abs=2e-12)
+    assert figures["cell_lag"] == pytest.approx(0.25e-9, abs=2e-12)
+    assert figures["trip"][1] == pytest.approx(TRIP, abs=1e-3)
+    assert figures["trip"][2] == pytest.approx(TRIP, abs=1e-3)
+    assert figures["trip_sigma"] == pytest.approx(np.std(offsets, ddof=1), rel=0.05)
+    assert figures["c_rbl"][1] == pytest.approx(100e-15, rel=0.01)
+    assert figures["c_off_cell"] == pytest.approx(2e-15, rel=0.1)
+    for stage in (1, 2):
+        rows = figures["handover"][stage]
+        assert [row[0] for row in rows] == pytest.approx([s * 1e9 for s in parts.RAMP_SLOPES], rel=0.01)
+        assert [row[1] for row in rows] == pytest.approx(DELAYS, abs=5e-12)
+    # copy k draws 20 + 0.1 k uA less 1 uA a step, so the mean falls by 1 uA a level
+    assert figures["cell_currents"][0] == pytest.approx(20.35e-6, rel=1e-6)
+    assert figures["cell_currents"][1] == pytest.approx(19.35e-6, rel=1e-6)
+    assert figures["cell_sigmas"][0] == pytest.approx(np.std([0.1e-6 * k for k in range(8)], ddof=1))
+
+
+def test_twice_the_capacitance_falls_half_as_fast():
+    figures = parts.figures(waves(c_rbl=200e-15, off_cell=4e-15), VDD)
+    assert figures["c_rbl"][2] == pytest.approx(200e-15, rel=0.01)
+    assert figures["c_off_cell"] == pytest.approx(4e-15, rel=0.1)
+
+
+def test_trip_outside_the_ramp_range_raises():
+    late = waves()
+    slowest = parts.RAMP_SLOPES.index(min(parts.RAMP_SLOPES))
+    late[f"v(xph{slowest}.wlr2)"] = step(parts.RAMP_NS * 1e-9 + 1.3 / (min(parts.RAMP_SLOPES) * 1e9))
+    with pytest.raises(MeasureError):
+        parts.figures(late, VDD)
+
+
+def test_missing_or_dead_vectors_raise():
+    broken = waves()
+    del broken["v(xpw.wlr1)"]
+    with pytest.raises(MeasureError):
+        parts.figures(broken, VDD)
+    dead = waves()
+    dead["i(vhold)"] = np.zeros_like(TIME)
+    with pytest.raises(MeasureError):
+        parts.figures(dead, VDD)
+
+
+def test_trip_copy_keeps_the_replica_devices(tmp_path):
+    lines = parts.trip_copy_lines()
+    assert lines[0] == ".subckt trip_copy rbl out pre pre_b vdd vss"
+    assert len(lines) == len(parts.TRIP_DEVICES) + 2
+    assert "XT1P x1 rbl t1s vdd sky130_fd_pr__pfet_01v8 w=6.0" in " ".join(lines)
+    short = tmp_path / "replica.spice"
+    short.write_text("XT1P x1 rbl1 t1s vddp sky130_fd_pr__pfet_01v8 w=6.0 l=0.15\n")
+    with pytest.raises(ValueError):
+        parts.trip_copy_lines(short)

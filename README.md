@@ -130,22 +130,35 @@ extracted column the CI run named under Results gives 1.59 + 6.90/n and 2.65 + 1
 
 ## Trim
 
-The trim bench runs the production search with the model before it measures anything. At the
-corner's process and 1.62 V, block decks at -40 C and 125 C give the replica's T_SAE by code, the
-cell's read current and its sigma, C_BL and the share of the split that reaches the sense
-amplifier. `model/sense.py` turns them into the split of the weakest of the 64 tested bits at each
-code. Each pass steps from code 7 toward code 0 and stops at the first code whose split reaches
-100 mV. The final code is the slower pass's code less one, and the die is flagged when a pass
-finds nothing, when the slower code is 0, or when the final code is slower than the slowest code
-that still meets read access. The bench then measures eight mismatch copies of the replica and a
-data column at that code (doc/notes/trim-search.md). The whole-macro benches run at code 6, the
-code that the search finds at every corner run so far, and the project row trim_code holds it
-there.
+The trim code is chosen on the tester by `rtl/trim_search.sv`, which drives the macro's pins
+itself. In each pass (cold at -40 C, hot at 125 C, both at 1.62 V) it writes the 16-word
+checkerboard at code 7, reads it back, does the same with the inverse, and steps one code slower
+after any wrong bit, stopping at code 0. The final code is the slower pass's code less one. The
+die is flagged when a pass finds no code, when the slower code is 0, or when the final code is
+slower than `limit_code`, the slowest code at which read access still meets 6 ns. The datasheet
+(doc/datasheet.md) gives the tester's sequence, and `rtl/arntrack_behavioral.sv` is a behavioral model of the macro's
+pins for the microcontroller team's own simulations, whose reads fail at codes faster than a die's
+passing code.
+
+The trim bench runs the same search with the T_SAE model (doc/model.md). At the corner's process
+and 1.62 V, a block deck at each pass temperature measures the replica column's parts on their
+own (the start path, the replica cells' read current against the sub-bitline level, each
+sub-bitline's capacitance, each handover's delay against the slope of its input and the spread of
+its trip level) and, for the split, the bitcell's read current and its sigma, C_BL and the share
+of the split that reaches the sense amplifier. `model/tsae.py` builds T_SAE from those parts,
+and `model/sense.py` gives the split of the weakest of the 64 tested bits and runs the search.
+At the corner itself the bench then compares the model's T_SAE with replica columns at all eight
+codes (three copies at codes 0 and 7 for the spread) and prints the worst error, and measures
+eight mismatch copies of replica and data column at the code found. The whole-macro benches run
+at code 6, the code that the search finds at every corner, and the project row trim_code holds
+it there. `make dice` runs the model's search over 10,000 dice of each process
+(doc/model-dice.md).
 
 ## Building and testing
 
-The project needs ngspice, Magic, KLayout, GNU make, Python 3 with venv, and `signoff`, the
-project's sign-off command, which judges every bench against the specification's rows. Only a
+The project needs ngspice, Magic, KLayout, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, the SKY130 PDK in `$PDK_ROOT`, GNU make, Python 3 with
+venv, and `signoff`, the project's sign-off command, which judges every bench against the specification's rows. Only a
 last line of SIGNOFF PASS is signed off. Today `signoff run` ends in SIGNOFF OPEN, because the
 rows and parts in `signoff/pending` are still open.
 
@@ -155,6 +168,8 @@ rows and parts in `signoff/pending` are still open.
 | `make test` | everything CI runs: the build, `signoff run` on each configuration in `signoff/` (six runs at once), and the project's own tests (pytest) |
 | `make png` | redraws `doc/replica_column.png` from the built GDS |
 | `make crossings` | the block benches at the crossings of the specification's ranges, outside CI (doc/notes/crossings.md) |
+| `make dice` | the trim bench at every corner, then the model's search over 10,000 dice of each process, outside CI (doc/model-dice.md, and the logic bench's table `tests/cases/model_dice.csv`) |
+| `make datasheet RUN_NAME="..."` | regenerates doc/datasheet.md and its plots from the last `signoff run` (adds matplotlib to `.venv`) |
 | `signoff sim signoff/arntrack.toml BENCH --corner tt` | one bench at one corner while designing |
 
 `.ci/run` installs what it needs and calls `make test`.
@@ -166,19 +181,21 @@ rows and parts in `signoff/pending` are still open.
 | pattern | `benches/pattern.sp` | whole macro, 64 cycles at 20 ns, trim code 6, din driven to the inverse word on every read | correct_bits, image_errors |
 | read | `benches/read.sp` | whole macro at 50 MHz, word 63 (row 15, mux 3), both data values, trim code 6, a 0 V meter in each supply group | access_ns, energy_pj and energy_row_pj, energy_precharge_pj, energy_replica_pj, energy_sense_pj, energy_dout_pj, energy_control_pj, energy_rest_pj |
 | wake | `benches/wake.sp` | whole macro: vdd ramp with wake low, a wake from the decayed periphery, writes, a 5 us sleep with clk high, a second wake, reads at t_wake | wake_ns, wake_errors, asleep_vddp_v, asleep_bitline_v |
-| trim | `arntrack/trim_bench.py` | the model's search at the corner's process, then K = 8 mismatch copies of replica column and data column at the code found | code, flag, cold_code, hot_code, split_mv, tsae_sigma_pct |
+| trim | `arntrack/trim_bench.py` | the model's search at the corner's process from block decks at 1.62 V, -40 C and 125 C, the model against replica columns at the eight codes, then K = 8 mismatch copies of replica column and data column at the code found | code, flag, cold_code, hot_code, split_mv, tsae_sigma_pct, tsae_error_pct, model_tsae_code0_ns to model_tsae_code7_ns, tsae_code0_ns to tsae_code7_ns, model_sigma_code0_pct, sigma_code0_pct, model_sigma_code7_pct, sigma_code7_pct |
 | replica | `arntrack/replica_bench.py` | eight replica columns at codes 0 to 7 | tsae_code0_ns to tsae_code7_ns, fit_a_ns, fit_b_ns, tracking_share_pct, bitline_share_pct, rbl_min_v, replica_energy_pj |
 | cell | `benches/cell.sp` | 30 mismatch copies of the bitcell | write_margin_mv, read_margin_mv |
 | offset | `benches/offset.sp` | one sense amplifier with isolation, fed like a bitline, input staircase from -150 to 150 mV | offset_mv |
 | retention | `benches/retention.sp` | array, header, clamps and always-on logic in sleep at 125 C | leakage_ua, header_ua, flipped_cells |
+| logic | `arntrack/logic_bench.py` | Icarus: `rtl/trim_search.sv` around `rtl/arntrack_behavioral.sv` (`benches/logic/trim_search_tb.sv`), the review's cases, resets in every state with an X check on every output, both sides of the access limit, the model's dice and 300 random dice against `model/sense.py` | failures |
+| flow | `arntrack/flow_bench.py` | the stock OpenROAD flow on `rtl/trim_search.sv` (`flow/`, sky130hd, 20 ns clock), then timing of the routed design at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate | violations, setup_slack_ns, hold_slack_ns |
 
 `signoff/replica_column.toml` checks the drawn replica column alone (DRC, LVS, extraction and
-T_SAE at code 6 from `benches/replica_column.sp`). Four planted faults are patches in
+T_SAE at code 6 from `benches/replica_column.sp`). Five planted faults are patches in
 `tests/faults/`: the sense amplifier's input pair at logic-gate size (sa_offset), the replica's
-sub-bitline capacitors drawn 8 um square (read_access, through the replica's fit that the model
-uses), the replica cell's pass gates 1 um long (bitline_share, listed in `signoff/pending` because
-that row already misses at two corners) and a broken sub-bitline spine in the layout script (lvs).
-The two replica faults redraw the column from the patched netlist.
+sub-bitline capacitors drawn 8 um square (read_access), the replica cell's pass gates 1 um long
+(bitline_share, listed in `signoff/pending` because that row already misses at two corners), a
+broken sub-bitline spine in the layout script (lvs) and the trim search without its guard code
+(logic_bench). The two replica faults redraw the column from the patched netlist.
 
 The pattern bench writes test word k (k = 0 to 15) at row k and mux position k mod 4, 0101 on even
 rows and 1010 on odd rows, reads all sixteen back, then writes and reads the inverse. Every input
@@ -222,10 +239,12 @@ runs take a third of the CPU time and the longest of them sets the critical path
 | `cells/` | one hand-written subcircuit per block |
 | `macro/` | array, row decoder and top level (and the top level with supply meters), typed out by `scripts/gen_array.py` and `scripts/gen_macro.py` |
 | `layout/` | the Magic script that draws the replica column |
-| `benches/` | ngspice decks; all but `offset.sp` and `replica_column.sp` are typed out by the scripts of the same name |
+| `benches/` | ngspice decks (all but `offset.sp` and `replica_column.sp` are typed out by the scripts of the same name) and the logic testbench in `benches/logic/` |
 | `arntrack/` | pattern, stimulus, the trim, replica and search benches, and the code that turns runs into figures |
-| `model/` | the sense-timing equations and the trim search that the trim bench runs |
+| `model/` | the T_SAE model (`tsae.py`), and the split and trim search (`sense.py`) that the trim bench runs |
+| `rtl/` | the trim search and the behavioral model of the macro's pins |
+| `flow/` | the OpenROAD flow configuration, constraints and timing script of the trim search |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `crossings/` | the configuration for the crossings, outside CI |
-| `doc/` | the design review table, the layout picture and notes on each design failure met so far |
+| `doc/` | the datasheet, the model's derivation, the design review table, the layout picture and notes on each design failure met so far |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

@@ -11,3 +11,7 @@ Two inputs are not yet from block benches. The required input is the specificati
 At tt, ss_hot and ss_cold both passes found code 7, so the final code is 6 (`signoff sim signoff/arntrack.toml trim --corner C --samples 2`, 2026-12-24). The weakest-bit split at code 7 came to 351 mV cold and 228 mV hot at tt. The access boundary was code 3 at tt and code 6 at ss_hot hot, so the slow corner has no code to spare. The whole-circuit benches now run at code 6 (read and wake at the slowest code found, pattern at the fastest), and the project row trim_code holds the search there.
 
 After the read-path change (doc/notes/read-access-slow-corners.md, attempt 7) the search at ss_hot and ss_cold found code 7 in both passes and a hot boundary of code 6, so both corners give code 6 unflagged. The split after trim was 300 mV at ss_hot and 463 mV at ss_cold, and the T_SAE spread 0.58 % and 0.57 % (`signoff sim signoff/arntrack.toml trim --corner ss_hot` and `--corner ss_cold`, 2026-12-24, two samples each).
+
+## Search from the model's parts
+
+The fit a + b/n over the pass decks' replica columns is gone. Each pass deck now holds the replica column's parts, each measured on its own (doc/model.md), and the search takes T_SAE from `model/tsae.py` for both the split and the access boundary. With the first trip-level limit of 1.0 V the search failed at ss_cold, where stage 1 trips at a drop of 1.00 V on the slowest ramp, so the ramps and the cell current now reach 1.25 V. The trip-level copies first started with their dynamic output node set high by the start-up transient, since nothing cleared it, and never switched. They are now precharged as in the column.

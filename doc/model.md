@@ -1,0 +1,52 @@
+# T_SAE model
+
+The model predicts the mean and spread of T_SAE, the time from the replica's start to sense enable, from the replica column's parts, each measured on its own in a block deck at the corner where the model is used. It also predicts the split that the weakest tested bit puts on its sense amplifier at SAE, and runs the production trim search on that split. The code is in `model/tsae.py` (T_SAE) and `model/sense.py` (split and search), and the block decks are in `arntrack/replica_parts.py` and `arntrack/search_bench.py`.
+
+## Mean T_SAE
+
+A read starts the replica through the same column select and local wordline driver as a data word. Stage 1's wordline wlr1 rises, the n on-cells of stage 1 pull the sub-bitline rbl1 down, and when rbl1 has fallen by the stage's trip drop the handover (the dynamic pfet tripping gate, the NAND and the wordline buffer) raises wlr2. Stage 2 repeats this on rbl2, and its handover drives SAE. So T_SAE is a sum of five parts:
+
+T_SAE(n) = t_wl + sum over the two stages of [ t_lag + t_fall(n) + t_h(S_n) ]
+
+| part | meaning | block deck that measures it |
+|---|---|---|
+| t_wl | start 50 % to wlr1 50 % | a replica column whose rbl1 is held at the supply through 100 ohm, so nothing trips |
+| t_lag | wordline 50 % to the cells' current at half its full value | the same column, from the current in its hold resistor |
+| t_fall(n) | rbl from the supply down by the trip drop | integral below, from the cell and capacitance decks, with the off-cells' charge |
+| t_h(S) | rbl's crossing of the trip drop to the next wordline's (or SAE's) 50 % | a replica column whose rbl1 and rbl2 are driven through 1 kohm by ramps of five slopes (0.085 to 6 V/ns) |
+
+The fall is the sub-bitline's charge drawn off by n cells whose current depends on how far rbl has fallen:
+
+t_fall(n) = integral from 0 to dV_trip of C_RBL dV / (n I_cell(V))
+
+I_cell(V) is the mean read current of eight replica cell copies with their wordline and select at the supply, metered while rbl is stepped down by 0 to 1.25 V in steps of 0.25 V. C_RBL is taken from an idle column whose sub-bitline is pulled by a 100 uA bench current, as the charge drawn over the time rbl takes to fall from 20 mV below the supply to the trip drop, so the tripping gate's own Miller charge near its trip is inside it. C_off comes from the same probe on a column at code 0 with its wordline up, where the on-cell's current (from the cell deck, at rbl's level) adds to the probe's. The handover is slower on a slow input, because the tripping gate's output rises only as fast as the pfet turns on, so t_h is read off the ramp deck at the slope that the cells give at the trip drop, S_n = n I_cell(dV_trip) / C_RBL, by interpolation in log slope. Down to half the slowest ramp's slope the handover is taken as switching at the trip level, with the slowest ramp's delay, since that ramp defines the trip level (n = 1 at ss_hot, with the off-cells' charge, falls at 0.086 V/ns).
+
+The off-cells of a stage matter too. Their pass gates open with the wordline, so their floating inner nodes charge from rbl and give that charge back as rbl falls, which slows the slow codes (seven off-cells at code 0, none at code 7). The model takes them as a capacitance per off-cell, C_off, so a stage with n on-cells sees C_RBL + (8 - n) C_off.
+
+The trip drop dV_trip is the handover's transfer point, the drop at which the stage output switches on the slowest ramp (0.085 V/ns). The tripping gate's output is a dynamic node with no DC level, so a slow ramp takes the place of a DC sweep. Any fixed level would do, since t_h is measured from the same level.
+
+For example, at tt with the extracted column (sample 1 of the fresh-clone CI run of commit 992a041, parts deck run in a scratch folder, 2026-12-24) the decks gave t_wl = 0.43 ns, t_lag = 0.18 ns, dV_trip = 0.72 V, C_RBL = 101 fF and I_cell = 25.2 uA at no drop. At code 6 (n = 7) each fall took 0.60 ns with the lag and each handover 0.35 ns, and the model's T_SAE came to 2.33 ns against 2.46 ns for the transistors in that run's replica bench (-5.3 %). Over the eight codes at tt, ss_hot and ff_cold the model was 4.9 to 6.8 % fast. That bias is close to constant over codes and corners, and its cause has not been isolated.
+
+## Spread of T_SAE
+
+Each stage's current is the sum of n cells with independent mismatch, so its relative sigma is sigma_I / (mu_I sqrt(n)), with sigma_I the standard deviation over the eight replica cell copies. A change in that current moves both the fall and the handover's slope, so the model takes each stage's sensitivity d t_stage / d ln I by a finite difference. Each stage's trip level also spreads with the mismatch of its tripping gate, NAND and buffer, by sigma_trip, which sixteen copies of stage 1's handover on one slow ramp give (typed from the replica column's own device lines). A trip level that is off by dV moves the stage's crossing by dV / S_n. The two stages add in quadrature:
+
+sigma(T_SAE)^2 = sum over stages of [ (d t_stage / d ln I)^2 sigma_I^2 / (mu_I^2 n) + sigma_trip^2 / S_n^2 ]
+
+Where the fall dominates, d t_stage / d ln I is about t_fall, and the cells' part is the law of the multi-stage dual replica bitline, sigma falling as 1/sqrt(n m) with m stages ("Comparative Analysis on Replica Techniques for Bit-Line Tracking in 14-nm node", section 3, equations 2.3 to 2.8). The trip term falls as 1/n, so it matters most at slow codes. The trim bench prints the model's and the transistors' sigma over mean at codes 0 and 7 (three copies of the replica column at each), so the two can be compared on the circuit.
+
+## Split and the trim search
+
+The data wordline rises with the replica's (same column select and driver), and the weakest of the 64 tested bits discharges its bitline from the data wordline's 50 % point until SAE:
+
+split(n) = (I_bit - z sigma_bit) (T_SAE(n) - t_wl,data) / C_BL x share, with z = 2.30
+
+z is the median of the lowest of 64 standard normal draws. I_bit and sigma_bit come from eight bitcell copies, C_BL from an idle data column pulled by a 20 uA bench current, and the share (the part of the bitline split that reaches the sense amplifier's inputs through the column mux and isolation) from a data column read on a replica at code 6. A code passes when the split reaches 100 mV. The tester's search then steps from code 7 toward 0 at -40 C and at 125 C, both at 1.62 V, and `model.sense.final_code` gives the final code and flag. The slowest code that still meets read access is the slowest code whose model T_SAE is within 6 ns less the read path outside T_SAE (4.27 ns).
+
+## What the model does not yet take from a bench
+
+The required input of 100 mV is the specification's split limit, not a figure of the offset bench, and the 1.73 ns of read path outside T_SAE was typed in from a read bench run. Both are listed in `signoff/pending`.
+
+## Model dice
+
+`make dice` runs the trim bench at every corner and then the model's search over 10,000 dice of each process (`arntrack/dice.py`). Each die draws one deviation of its replica's T_SAE from the model's spread, shared by both passes, and at each pass temperature the weakest of its 64 tested bits' currents. The results are in `doc/model-dice.md`, and the first twenty dice of each corner go to `tests/cases/model_dice.csv` for the logic bench.
