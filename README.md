@@ -43,11 +43,14 @@ extracted netlist.
 | read_energy: per read at 50 MHz, tt | at most 2.5 pJ | 5.10 pJ (tt) | | schematic, replica extracted | not met, pending |
 | bitline_split: mean minus 5 sigma at SAE, trimmed code | at least 100 mV | 299.9 mV (ss_hot) | 299.9 to 562.0 mV | schematic, replica extracted | met |
 | tsae_spread: sigma over mean of T_SAE, trimmed code | at most 6 % (stretch 3 %) | 0.58 % (ss_hot) | 0.30 to 0.58 % | schematic, replica extracted | met, stretch met |
-| model_agreement: model against transistors | at most 15 % | | | model's agreement not built | pending |
+| model_agreement: model's mean T_SAE against the transistors, worst of eight codes | at most 15 % | 8.34 % (ff_cold) | 3.45 to 8.34 % | model from block decks against replica columns, replica extracted | met |
 | sa_offset: offset sigma, 30 samples | at most 15 mV | 6.91 mV (tt) | 5.86 to 6.91 mV | schematic | met |
 | wake_up: header enable to the first correct read | at most 20 ns | 15.89 ns (ss_hot) | 12.29 to 15.89 ns | schematic, replica extracted | met |
 | retention_leakage: sleep current, 125 C, tt (stretch) | at most 0.5 uA | 0.019 uA | | schematic | met |
-| logic_bench, flow_violations, flow_setup_slack, flow_hold_slack | | | | trim search logic not written | pending |
+| logic_bench: failures of the trim search's testbench, Icarus | at most 0 | 0 | | RTL and behavioral model | met |
+| flow_violations: routing, DRC and antenna violations of the trim search | at most 0 | 0 | | stock OpenROAD flow, sky130hd | met |
+| flow_setup_slack: worst of slow and fast, 5 % derate | at least 0 ns | 10.82 ns (slow) | | routed, extracted | met |
+| flow_hold_slack: worst of slow and fast, 5 % derate | at least 0 ns | 0.185 ns (fast) | | routed, extracted | met |
 | trim_code (project): final code of the model's search | exactly 6 | 6 | 6 at every corner and sample | model from block decks, replica extracted | met |
 | bitline_share (project): bench-defined bitline part at code 6 | at least 75 % | 71.9 % (ff_cold) | 71.9 to 79.0 % (sf_cold 74.5) | replica extracted | not met, pending |
 | write_margin (project): mean minus 5 sigma, 30 cells | at least 100 mV | 315.8 mV (ss_hot) | 315.8 to 556.3 mV | schematic | met |
@@ -57,7 +60,7 @@ extracted netlist.
 | retention_flips (project): cells flipped in sleep, 125 C | at most 0 | 0 | | schematic | met |
 | replica_column tsae_code6 (drawn block alone) | at most 4.0 ns | 4.09 ns (ss_hot) | 1.45 to 4.09 ns | extracted | not met, pending |
 
-Every figure comes from one run: `.ci/run` on a fresh clone of commit 5b8bf2c on 2026-12-24, with
+Every figure comes from one run: `.ci/run` on a fresh clone of commit cc07b73 on 2026-12-24, with
 an empty HOME and the shared folder beside it, which ran `signoff run` whole on both
 configurations. "Replica extracted" means that the macro's benches used the drawn replica
 column's extracted netlist while every other block was simulated from its schematic. The drawn
@@ -69,9 +72,13 @@ clock to start takes 1.06 ns, T_SAE 4.21 ns and SAE to dout 0.65 ns, and at tt 0
 0.66 pJ, the data precharge 0.50 pJ, the row decoder 0.29 pJ and the dout latches and write
 drivers 0.23 pJ. The replica bench fits T_SAE at the eight codes as 1.52 + 6.90/n ns at tt and
 2.56 + 12.42/n ns at ss_hot, with a tracking share at code 6 of 40 % and 42 %. The model's search
-finds code 6 at every corner. The first wake of the wake bench starts with vddp and the bitlines
-fully discharged at every corner. The crossings of the specification's ranges were run outside
-CI (doc/notes/crossings.md).
+finds code 6 at every corner and sample. The model's mean T_SAE is 3.5 to 8.3 % below the
+transistors' at every corner, and its sigma over mean (from the cells' current and the trip
+level's spread) is 0.5 to 1.0 % at code 0 and 0.12 to 0.35 % at code 7, against 0.25 to 1.30 %
+and 0.04 to 0.66 % for three transistor copies, which scatter by a factor of two between samples.
+Over 10,000 model dice at each process every die ships at code 6 (doc/model-dice.md). The first
+wake of the wake bench starts with vddp and the bitlines fully discharged at every corner. The
+crossings of the specification's ranges were run outside CI (doc/notes/crossings.md).
 
 Rows that are not met, and every part that is not built yet, are listed in `signoff/pending` with
 their reasons. CI prints that list.
@@ -126,7 +133,7 @@ and the replica cell alike, and every bitline and sub-bitline carries the same 6
 The replica bench fits T_SAE = a + b/n over the eight codes. On the schematic, while it still
 carried wire MIMs in place of the drawn wire, two samples of `signoff sim signoff/arntrack.toml
 replica` on 2026-12-24 gave 1.25 + 6.0/n ns at tt and 2.16 + 10.8/n ns at ss_hot. With the
-extracted column the CI run named under Results gives 1.59 + 6.90/n and 2.65 + 12.42/n ns.
+extracted column the CI run named under Results gives 1.52 + 6.90/n and 2.56 + 12.42/n ns.
 
 ## Trim
 
@@ -216,21 +223,24 @@ simulations at once on 8 cores. Each ngspice run uses one thread.
 
 | bench | runs in `signoff run` | one run | peak memory of one run | minutes |
 |---|---|---|---|---|
-| pattern | 5 | 12.0 to 18.6 min | 2.7 GB | 45 |
-| read | 5 | 2.0 to 6.8 min | 2.7 GB | 10 |
-| wake | 5 | 4.4 to 5.1 min | 2.7 GB | 10 |
-| trim | 10 (2 samples a corner) | 2.6 to 3.5 min | 3.4 GB | 20 |
-| replica | 5 | 2.1 to 2.9 min | 2.0 GB | 10 |
+| pattern | 5 | 16.8 to 24.3 min | 2.6 GB | 45 |
+| read | 5 | 2.8 to 9.2 min | 2.6 GB | 10 |
+| wake | 5 | 4.6 to 5.2 min | 2.6 GB | 10 |
+| trim | 10 (2 samples a corner) | 7.6 to 10.5 min | 3.3 GB | 30 |
+| replica | 5 | 3.8 to 4.2 min | 2.1 GB | 10 |
 | offset | 150 (30 samples a corner) | 0.1 to 0.2 min | under 0.2 GB | 2 |
-| cell | 10 (2 samples a corner) | 0.1 min | 0.2 GB | 1 |
-| retention | 1 (125 C) | 1.2 min | | 5 |
+| cell | 10 (2 samples a corner) | 0.2 to 0.3 min | 0.2 GB | 1 |
+| retention | 1 (125 C) | 1.3 min | | 5 |
+| logic | 1 | under 0.1 min | | 5 |
+| flow | 1 (2 cores) | 2.1 min | 0.7 GB | 20 |
 
-The planted circuit faults rerun their rows (150 offset runs, 5 read runs and 5 replica runs),
-and the replica column's own configuration takes under a minute. The whole CI run took 37
-minutes and 196 CPU minutes (without the offset fault's 150 runs, whose patch failed to apply in
-that run and has since been remade), and the machine's used memory peaked at 17.8 GiB. That is
-over the 30 minutes and 150 CPU minutes we aim for, which `signoff/pending` lists. The pattern
-runs take a third of the CPU time and the longest of them sets the critical path.
+The planted faults rerun their rows (150 offset runs, 5 read runs, 5 replica runs and one logic
+run), and the replica column's own configuration takes under a minute. The whole CI run took 67
+minutes and 328 CPU minutes on 8 cores, of which the faults took 20 minutes after the rows, and
+the machine's used memory peaked at 19.2 GiB. That is over the 30 minutes and 150 CPU minutes
+we aim for, which `signoff/pending` lists.
+The pattern runs and the trim runs take about a third of the CPU time each, and the longest
+pattern run sets the critical path (design note: CI time).
 
 ## Repository
 
