@@ -29,6 +29,7 @@ HOLD_OHMS = 100
 PROBE_CURRENT_A = 100e-6
 PROBE_NS = 2.0
 PROBE_EDGE_S = 0.05e-9
+PROBE_START_V = 0.02
 
 # Handover ramps, V/ns, from below n = 1 at ss_hot (0.1) to above n = 8 at ff_cold (4). rbl is driven
 # through a resistor, and the slope and the trip crossing are read off rbl itself. Each ramp
@@ -152,11 +153,14 @@ def deck_lines(vdd):
     return lines
 
 
-def deck(header, netlist, bench, vdd, title="arntrack replica parts"):
-    lines = [title, f".include {header}", f".include {netlist}", f".include {bench}", "",
+def deck(header, netlist, bench, vdd, title="arntrack replica parts", settings=(), extra=(), probes=()):
+    """The parts deck; settings follow the header, and extra circuits and their saved vectors
+    join the parts."""
+    lines = [title, f".include {header}", *settings, f".include {netlist}", f".include {bench}", "",
              "vdd vdd 0 {vdd}"]
     lines += deck_lines(vdd)
-    lines += ["", ".save " + " ".join(saved())]
+    lines += list(extra)
+    lines += ["", ".save " + " ".join(saved() + list(probes))]
     lines += [f".tran 0.01n {stop_ns():.3f}n 0 0.02n uic", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -232,24 +236,26 @@ def figures(waves, vdd):
         t_switch = measure.crossing(time, wave(f"tripout{index}"), half, "rise", after=settled)
         trip_levels.append(vdd - measure.value_at(time, wave("triprbl"), t_switch))
 
+    def probe_fall(rbl, trip):
+        """Times at which a probed sub-bitline passes PROBE_START_V and the trip drop."""
+        begin = measure.crossing(time, rbl, vdd - PROBE_START_V, "fall", after=settled)
+        return begin, measure.crossing(time, rbl, vdd - trip, "fall", after=begin)
+
     capacitance = {}
     for stage in (1, 2):
-        rbl = wave(f"xpc{stage}.rbl{stage}")
-        begin = measure.crossing(time, rbl, vdd - 0.02, "fall", after=settled)
-        end = measure.crossing(time, rbl, vdd - trips[stage], "fall", after=begin)
-        capacitance[stage] = PROBE_CURRENT_A * (end - begin) / (trips[stage] - 0.02)
+        begin, end = probe_fall(wave(f"xpc{stage}.rbl{stage}"), trips[stage])
+        capacitance[stage] = PROBE_CURRENT_A * (end - begin) / (trips[stage] - PROBE_START_V)
 
     # with the wordline up, the on-cell's current, from the cell deck at rbl's level, adds to the probe's
     rbl = wave("xpcw.rbl1")
-    begin = measure.crossing(time, rbl, vdd - 0.02, "fall", after=settled)
-    end = measure.crossing(time, rbl, vdd - trips[1], "fall", after=begin)
+    begin, end = probe_fall(rbl, trips[1])
     inside = (time > begin) & (time < end)
     window = np.concatenate(([begin], time[inside], [end]))
     drops = vdd - np.interp(window, time, rbl)
     cell = np.interp(drops, levels, means)
     probe = PROBE_CURRENT_A * np.clip((window - RAMP_NS * 1e-9) / PROBE_EDGE_S, 0, 1)
     charge = float(np.trapezoid(probe + cell, window))
-    off_cell = (charge / (trips[1] - 0.02) - capacitance[1]) / (CELLS - 1)
+    off_cell = (charge / (trips[1] - PROBE_START_V) - capacitance[1]) / (CELLS - 1)
 
     return {
         "wordline": t_wordline - t_start,

@@ -31,18 +31,7 @@ SENSE_AMPS_PER_SAE = 4
 def pass_deck(header, netlist, temp):
     """The replica's parts at the pass conditions, and for the split a data column on a replica at
     the share code, bitcell copies for the read current and an idle column for C_BL."""
-    lines = [
-        f"arntrack trim search: replica parts and a data column at {temp} C",
-        f".include {header}",
-        f".temp {temp}",
-        f".param vdd={PASS_VDD}",
-        f".include {netlist}",
-        f".include {ROOT / 'macro' / 'bench.spice'}",
-        "",
-        "vdd vdd 0 {vdd}",
-    ]
-    lines += replica_parts.deck_lines(PASS_VDD)
-
+    lines = []
     code = SHARE_CODE
     lines += ["", "* data column on a replica at the share code, and an idle one for C_BL"]
     lines += stimulus.static_lines("hi", 1)
@@ -66,12 +55,11 @@ def pass_deck(header, netlist, temp):
         lines.append(f"xbit{index} cbl{index} vdd vdd vdd 0 bitcell")
         lines.append(f".ic v(xbit{index}.q)=0 v(xbit{index}.qb)={{vdd}}")
 
-    probes = ["sae_share", "xdata.wl", "xdata.bl", "xdata.blb", "xdata.xsa.in", "xdata.xsa.inb", "xidle.bl"]
-    saved = replica_parts.saved() + [f"v({node})" for node in probes]
-    saved += [f"i(vbit{index})" for index in range(CELL_COPIES)]
-    lines += ["", ".save " + " ".join(saved)]
-    lines += [f".tran 0.01n {replica_parts.stop_ns():.3f}n 0 0.02n uic", ".end"]
-    return "\n".join(lines) + "\n"
+    nodes = ["sae_share", "xdata.wl", "xdata.bl", "xdata.blb", "xdata.xsa.in", "xdata.xsa.inb", "xidle.bl"]
+    probes = [f"v({node})" for node in nodes] + [f"i(vbit{index})" for index in range(CELL_COPIES)]
+    return replica_parts.deck(header, netlist, ROOT / "macro" / "bench.spice", PASS_VDD,
+                              title=f"arntrack trim search: replica parts and a data column at {temp} C",
+                              settings=[f".temp {temp}", f".param vdd={PASS_VDD}"], extra=lines, probes=probes)
 
 
 def block_figures(waves, vdd):

@@ -61,14 +61,19 @@ def sub_bitline_capacitance(on_cells, parts, stage):
     return parts["c_rbl"][stage] + (CELLS - on_cells) * parts["c_off_cell"]
 
 
+def stage_slope(on_cells, parts, stage, current_scale=1.0):
+    """Slope of a stage's sub-bitline at its trip drop, S_n = n I_cell(dV_trip) / C_RBL, in V/s."""
+    current = current_scale * cell_current(parts["trip"][stage], parts["cell_drops"], parts["cell_currents"])
+    return on_cells * current / sub_bitline_capacitance(on_cells, parts, stage)
+
+
 def stage_time(on_cells, parts, stage, current_scale=1.0):
     """Fall to the trip drop and handover of one stage, with every cell current scaled. The fall
     starts when the cells reach half their current, a lag after their wordline's 50 % point."""
-    trip = parts["trip"][stage]
     c_rbl = sub_bitline_capacitance(on_cells, parts, stage)
     currents = [current * current_scale for current in parts["cell_currents"]]
-    fall = parts["cell_lag"] + fall_time(on_cells, c_rbl, trip, parts["cell_drops"], currents)
-    slope = on_cells * cell_current(trip, parts["cell_drops"], currents) / c_rbl
+    fall = parts["cell_lag"] + fall_time(on_cells, c_rbl, parts["trip"][stage], parts["cell_drops"], currents)
+    slope = stage_slope(on_cells, parts, stage, current_scale)
     return fall, handover_delay(slope, parts["handover"][stage])
 
 
@@ -102,7 +107,5 @@ def tsae_sigma_over_mean(on_cells, parts, step=0.01):
         high = sum(stage_time(on_cells, parts, stage, 1.0 + step))
         low = sum(stage_time(on_cells, parts, stage, 1.0 - step))
         sensitivity = (high - low) / (2 * step)
-        slope = on_cells * cell_current(parts["trip"][stage], parts["cell_drops"],
-                                        parts["cell_currents"]) / sub_bitline_capacitance(on_cells, parts, stage)
-        variance += (sensitivity * relative) ** 2 + (parts["trip_sigma"] / slope) ** 2
+        variance += (sensitivity * relative) ** 2 + (parts["trip_sigma"] / stage_slope(on_cells, parts, stage)) ** 2
     return math.sqrt(variance) / tsae_mean(on_cells, parts)
