@@ -8,18 +8,13 @@ import pathlib
 import sys
 
 from arntrack import measure, stimulus
-from arntrack.trim_bench import simulate
+from arntrack.column_decks import KLU, PRECHARGE_END_NS, RESET_END_NS, ROOT, SENSE_AMPS_PER_SAE, START_NS, simulate
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 CODES = range(8)
 ENERGY_CODE = 6
 SHARE_CODE = 6
-SENSE_AMPS_PER_SAE = 4
 
 # bench timing, ns
-RESET_END_NS = 2.0
-PRECHARGE_END_NS = 3.0
-START_NS = 3.3
 CYCLE_NS = 20.0
 PRECHARGE_LAG_NS = 0.2
 RESTORE_NS = 6.0
@@ -103,7 +98,7 @@ def deck(header, netlist, vdd, codes=CODES, stop=None, columns=None):
     saved = [f"v({node})" for label in columns for node in probes(label).values()]
     meter = "i(vvddr) " if ENERGY_CODE in columns else ""
     lines += ["", ".save " + meter + " ".join(saved)]
-    lines += [f".tran {STEP_NS}n {stop or stop_ns():.3f}n 0 {MAX_STEP_NS}n uic", ".end"]
+    lines += [KLU, f".tran {STEP_NS}n {stop or stop_ns():.3f}n 0 {MAX_STEP_NS}n uic", ".end"]
     return "\n".join(lines) + "\n"
 
 

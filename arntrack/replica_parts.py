@@ -6,16 +6,11 @@ import pathlib
 import numpy as np
 
 from arntrack import measure, stimulus
+from arntrack.column_decks import KLU, PRECHARGE_END_NS, RESET_END_NS, ROOT, SENSE_AMPS_PER_SAE, START_NS
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-
-SENSE_AMPS_PER_SAE = 4
 CELLS = 8
 
 # bench timing, ns
-RESET_END_NS = 2.0
-PRECHARGE_END_NS = 3.0
-START_NS = 3.3
 RAMP_NS = 4.0
 
 # replica cell read current, metered at these drops of rbl below the supply
@@ -161,7 +156,7 @@ def deck(header, netlist, bench, vdd, title="arntrack replica parts", settings=(
     lines += deck_lines(vdd)
     lines += list(extra)
     lines += ["", ".save " + " ".join(saved() + list(probes))]
-    lines += [f".tran 0.01n {stop_ns():.3f}n 0 0.02n uic", ".end"]
+    lines += [KLU, f".tran 0.01n {stop_ns():.3f}n 0 0.02n uic", ".end"]
     return "\n".join(lines) + "\n"
 
 

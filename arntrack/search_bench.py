@@ -3,7 +3,7 @@
 import pathlib
 
 from arntrack import measure, replica_bench, replica_parts, stimulus
-from arntrack.trim_bench import ROOT, data_column, simulate
+from arntrack.column_decks import ROOT, SENSE_AMPS_PER_SAE, data_column, simulate
 from model import sense, tsae
 
 PASS_VDD = 1.62
@@ -25,7 +25,6 @@ PROBE_CURRENT_A = 20e-6
 PROBE_FROM_NS = 4.5
 PROBE_TO_NS = 5.5
 SHARE_CODE = replica_bench.SHARE_CODE
-SENSE_AMPS_PER_SAE = 4
 
 
 def pass_deck(header, netlist, temp):

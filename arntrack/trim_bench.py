@@ -3,31 +3,23 @@ columns at the eight codes, then K mismatch copies of the replica column, each w
 at the code found."""
 import argparse
 import csv
-import importlib.util
 import json
 import math
 import os
 import pathlib
-import subprocess
 import sys
 
-from arntrack import measure, stimulus
+from arntrack import measure, replica_bench, replica_parts, search_bench, stimulus
+from arntrack.column_decks import (KLU, PRECHARGE_END_NS, RESET_END_NS, ROOT, ROWS, SENSE_AMPS_PER_SAE, START_NS,
+                                   WORD_BITS, data_column, simulate)
+from model import sense, tsae
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 CODE = 6
 COPIES = 8
 SPLIT_SIGMAS = 5
 
-# bench timing, ns: the run starts from uic, so reset and precharge settle every node first
-RESET_END_NS = 2.0
-PRECHARGE_END_NS = 3.0
-START_NS = 3.3
 STEP_NS = 0.01
 MAX_STEP_NS = 0.02
-
-ROWS = 16
-WORD_BITS = 4
-SENSE_AMPS_PER_SAE = 4
 
 # model against transistors: one replica column at each middle code, and copies at the ends,
 # where the spread law is compared; each deck stops a margin past the model's slowest T_SAE
@@ -35,58 +27,6 @@ CODES = range(8)
 SPREAD_CODES = (0, 7)
 SPREAD_COPIES = 3
 STOP_MARGIN = 1.4
-
-
-def array_loads():
-    """Bitline and wordline loads as the array generator places them."""
-    path = ROOT / "scripts" / "gen_array.py"
-    spec = importlib.util.spec_from_file_location("gen_array", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.BITLINE_MIM_UM, module.BITLINE_WIRE_FF, module.WORDLINE_WIRE_FF
-
-
-def data_column():
-    mim_um, bitline_wire_ff, wordline_wire_ff = array_loads()
-    lines = [
-        "* one data column: column select and local wordline driver, bitline pair with the",
-        "* array's load, precharge, mux position 0, write driver at rest, sense amplifier",
-        ".subckt trim_data_column start pre_b reset sae lo hi vdd vss",
-        "xcs vdd start pc vdd vss column_select",
-        "xwd vdd vdd pc wl reset vdd vss wordline_driver",
-        "xcpc pc vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1",
-    ]
-
-    # pc inputs of the other fifteen wordline drivers on the column-select line
-    for index in range(1, ROWS):
-        lines += [
-            f"xln{index} vss pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15"
-            " ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
-            f"xlp{index} vdd pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15"
-            " ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-        ]
-
-    # the local wordline opens one word: this cell and three more on their own bitlines
-    lines += [f"cwl wl vss {wordline_wire_ff}f", "xsel bl blb wl vdd vss bitcell"]
-    lines += [f"xrow{index} vdd vdd wl vdd vss bitcell" for index in range(1, WORD_BITS)]
-
-    # the rest of the column, wordlines low
-    lines += [f"xoff{index} bl blb vss vdd vss bitcell" for index in range(1, ROWS)]
-
-    lines += [
-        f"xcbl bl vss sky130_fd_pr__cap_mim_m3_1 w={mim_um} l={mim_um}",
-        f"xcblb blb vss sky130_fd_pr__cap_mim_m3_1 w={mim_um} l={mim_um}",
-        f"cwbl bl vss {bitline_wire_ff}f",
-        f"cwblb blb vss {bitline_wire_ff}f",
-        "xpre bl blb pre_b vdd precharge",
-        "xmux bl vdd vdd vdd blb vdd vdd vdd lo lo lo lo lo hi hi hi dl dlb wdl wdlb vdd vss column_mux",
-        "xwr lo lo wdl wdlb vdd vss write_driver",
-        "xsa dl dlb sae q qb vdd vss sense_amp",
-        "xq q vdd vss bench_load",
-        "xqb qb vdd vss bench_load",
-        ".ends trim_data_column",
-    ]
-    return lines
 
 
 def initial_conditions(copy, vdd):
@@ -168,30 +108,8 @@ def deck(header, netlist, vdd, code=CODE, copies=COPIES):
     lines += ["", ".save " + " ".join(f"v({node})" for node in saved)]
     # With mismatch on, the operating point of eight copies can sit in gmin stepping for
     # longer than the run's limit, so the transient starts from the .ic state instead.
-    lines += [f".tran {STEP_NS}n {stop_ns(code):.3f}n 0 {MAX_STEP_NS}n uic", ".end"]
+    lines += [KLU, f".tran {STEP_NS}n {stop_ns(code):.3f}n 0 {MAX_STEP_NS}n uic", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def simulate(folder, text, stop, name="trim"):
-    deck_path = folder / f"{name}.sp"
-    raw_path = folder / f"{name}.raw"
-    log_path = folder / f"{name}.log"
-    deck_path.write_text(text)
-    raw_path.unlink(missing_ok=True)
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", "-r", str(raw_path), str(deck_path)],
-                                cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log_text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode}, see {log_path}")
-    for marker in ("error", "aborted", "timestep too small", "singular matrix"):
-        for line in log_text.lower().splitlines():
-            if marker in line and "errors" not in line:
-                raise RuntimeError(f"ngspice reported '{line.strip()}', see {log_path}")
-    waves = measure.read_raw(raw_path)
-    if waves["time"][-1] < 0.999 * stop * 1e-9:
-        raise RuntimeError(f"transient stopped at {waves['time'][-1]:.3e} s")
-    return waves
 
 
 def copy_timing(waves, copy, vdd):
@@ -230,8 +148,6 @@ def figures(rows):
 
 def replica_runs(header, netlist, folder, vdd, name, columns, slowest_s):
     """T_SAE of each replica column, keyed by code."""
-    from arntrack import replica_bench
-
     stop = replica_bench.START_NS + STOP_MARGIN * slowest_s * 1e9 + 1.0
     waves = simulate(folder, replica_bench.deck(header, netlist, vdd, columns=columns, stop=stop), stop, name)
     measured = {}
@@ -245,9 +161,6 @@ def agreement(header, netlist, folder, vdd, parts=None):
     """The model's T_SAE from the replica's parts at this corner against the transistors at the
     eight codes, and both spreads at the end codes. A search pass run at this corner's supply and
     temperature gives its parts, and no parts deck is run."""
-    from arntrack import replica_parts
-    from model import sense, tsae
-
     if parts is None:
         text = replica_parts.deck(header, netlist, ROOT / "macro" / "bench.spice", vdd)
         parts = replica_parts.figures(simulate(folder, text, replica_parts.stop_ns(), "parts"), vdd)
@@ -293,8 +206,6 @@ def main(argv=None):
     code = args.code
     corner_parts = None
     if code is None:
-        from arntrack import search_bench
-
         code, flag, passes = search_bench.search(header, netlist, folder)
         # the model dice (make dice) start from these block figures
         (folder / "search.json").write_text(json.dumps({name: result["blocks"] for name, result in passes.items()}))
@@ -322,7 +233,7 @@ def main(argv=None):
     print(f"code = {code}")
 
     text = deck(header, netlist, vdd, code, args.copies)
-    waves = simulate(folder, text, stop_ns(code))
+    waves = simulate(folder, text, stop_ns(code), "trim")
     rows = [copy_timing(waves, copy, vdd) for copy in range(args.copies)]
 
     with open(folder / "copies.csv", "w", newline="") as handle:

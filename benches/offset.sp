@@ -2,15 +2,18 @@ sense amplifier offset: staircase search on the bitline split
 
 .include $ROOT/macro/bench.spice
 
-.param tcycle=3n drop=0.2 span=0.15 step=3m
+.param tcycle=3n drop=0.2 fine=3m coarse=15m
+.param cycles={6 + 41 + 6}
+.func stair(k) {k < 6 ? -0.15 + coarse*k : (k < 47 ? -0.06 + fine*(k - 6) : 0.075 + coarse*(k - 47))}
 
 vsupply vddp 0 {vdd}
 
-* read shape: both bitlines fall 200 mV from vddp and split by the staircase,
-* which climbs from -150 mV to +150 mV in 3 mV steps, one step a cycle. The wide span keeps a
-* badly matched amplifier measurable, so it fails the row rather than voiding the run.
+* read shape: both bitlines fall 200 mV from vddp and split by the staircase, one step a cycle.
+* It climbs in 3 mV steps from -60 to +60 mV, where a sound amplifier flips, and in 15 mV steps
+* outside that out to -150 and +150 mV. The wide span keeps a badly matched amplifier measurable,
+* so it fails the row rather than voiding the run, and the coarse steps keep the run short.
 vramp ramp 0 pulse(0 1 0.2n 0.8n 0.2n 1.8n {tcycle})
-bstair stair 0 v = {step}*floor(time/{tcycle}) - {span}
+bstair stair 0 v = {stair(floor(time/{tcycle}))}
 bbl blsrc 0 v = {vdd} - v(ramp)*({drop} - 0.5*v(stair))
 bblb blbsrc 0 v = {vdd} - v(ramp)*({drop} + 0.5*v(stair))
 
@@ -36,7 +39,7 @@ xlatch q qb 0 dout vddp 0 dout_latch
 
 bsplit split 0 v = v(q) - v(qb)
 .save v(split) v(stair)
-.tran 20p {101*tcycle}
+.tran 20p {cycles*tcycle}
 
 * the highest step read as 0 and the lowest read as 1; either missing voids the run
 .meas tran read0_max FIND v(stair) WHEN v(split)='-0.1*vdd' FALL=LAST
