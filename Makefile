@@ -1,8 +1,13 @@
 # arntrack: build the generated netlists and benches, run the benches and the project's tests
 
 PYTHON ?= python3
-# runs that signoff starts at once: six of the largest (trim, 3.2 GiB each) stay under 20 GiB
-JOBS ?= 6
+# Runs that signoff starts at once: one a core, and no more than fit in the memory at 3.4 GiB
+# each (a trim run's peak) with 4 GiB kept for the rest of the machine and a cap of 20 GiB.
+RUN_GIB := 34
+CORES := $(shell nproc)
+MEMORY_GIB := $(shell awk '/MemTotal/ {print int($$2 / 1048576)}' /proc/meminfo)
+FREE_GIB := $(shell m=$$(( $(MEMORY_GIB) - 4 )); [ $$m -gt 20 ] && m=20; echo $$m)
+JOBS ?= $(shell j=$$(( $(FREE_GIB) * 10 / $(RUN_GIB) )); [ $$j -gt $(CORES) ] && j=$(CORES); [ $$j -lt 1 ] && j=1; echo $$j)
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)

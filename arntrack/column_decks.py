@@ -19,6 +19,7 @@ KLU = ".options klu"
 ROWS = 16
 WORD_BITS = 4
 SENSE_AMPS_PER_SAE = 4
+SENSE_OUT_FF = 2.0
 
 
 def array_loads():
@@ -30,12 +31,15 @@ def array_loads():
     return module.BITLINE_MIM_UM, module.BITLINE_WIRE_FF, module.WORDLINE_WIRE_FF
 
 
-def data_column():
+def data_column(dout=False):
+    """One data column as subcircuit trim_data_column, or with dout as trim_data_column_dout,
+    whose sense amplifier drives a dout latch as in the macro."""
     mim_um, bitline_wire_ff, wordline_wire_ff = array_loads()
+    name = "trim_data_column_dout" if dout else "trim_data_column"
     lines = [
         "* one data column: column select and local wordline driver, bitline pair with the",
         "* array's load, precharge, mux position 0, write driver at rest, sense amplifier",
-        ".subckt trim_data_column start pre_b reset sae lo hi vdd vss",
+        f".subckt {name} start pre_b reset sae lo hi vdd vss" + (" dout" if dout else ""),
         "xcs vdd start pc vdd vss column_select",
         "xwd vdd vdd pc wl reset vdd vss wordline_driver",
         "xcpc pc vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1",
@@ -66,11 +70,15 @@ def data_column():
         "xmux bl vdd vdd vdd blb vdd vdd vdd lo lo lo lo lo hi hi hi dl dlb wdl wdlb vdd vss column_mux",
         "xwr lo lo wdl wdlb vdd vss write_driver",
         "xsa dl dlb sae q qb vdd vss sense_amp",
-        "xq q vdd vss bench_load",
-        "xqb qb vdd vss bench_load",
-        ".ends trim_data_column",
     ]
-    return lines
+    if dout:
+        # The selected cell reads 0, which leaves dout at its reset level, so the latch takes the
+        # amplifier's outputs the other way round and dout rises on the read.
+        lines += ["xdl qb q reset dout vdd vss dout_latch", f"cwq q vss {SENSE_OUT_FF}f",
+                  f"cwqb qb vss {SENSE_OUT_FF}f", "xdo dout vdd vss bench_load"]
+    else:
+        lines += ["xq q vdd vss bench_load", "xqb qb vdd vss bench_load"]
+    return lines + [f".ends {name}"]
 
 
 def simulate(folder, text, stop, name):

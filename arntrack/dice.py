@@ -10,6 +10,8 @@ import numpy as np
 from arntrack import search_bench
 from model import sense, tsae
 
+# the specification's bitline split limit, for the split yield
+SPLIT_LIMIT_V = 0.100
 DICE = 10000
 SEED = 2026
 TABLE_DICE = 20
@@ -54,10 +56,10 @@ def run(blocks_by_pass, count=DICE, seed=SEED):
         lowest = rng.standard_normal((count, sense.TESTED_BITS)).min(axis=1)
         weakest = blocks["i_cell"] + blocks["i_cell_sigma"] * lowest
         split = weakest_splits(blocks, tsae_s, weakest)
-        passes = split >= search_bench.REQUIRED_INPUT_V
+        passes = split >= blocks["required_input"]
         codes = np.arange(len(sense.CODES))
         passing[name] = np.where(passes.any(axis=1), np.where(passes, codes, -1).max(axis=1), -1)
-        fast = tsae_s <= search_bench.TSAE_LIMIT_S
+        fast = tsae_s <= search_bench.tsae_limit(blocks)
         slowest = np.where(fast.any(axis=1), np.where(fast, codes, len(codes)).min(axis=1), len(codes))
         boundary = np.maximum(boundary, slowest)
         splits[name] = split
@@ -70,7 +72,7 @@ def run(blocks_by_pass, count=DICE, seed=SEED):
         code, flag = sense.final_code(found["cold"], found["hot"], int(boundary[die]))
         if not flag:
             final[die] = code
-            met[die] = all(splits[name][die, code] >= search_bench.REQUIRED_INPUT_V for name in splits)
+            met[die] = all(splits[name][die, code] >= SPLIT_LIMIT_V for name in splits)
     return {"cold": passing["cold"], "hot": passing["hot"], "boundary": boundary, "final": final, "met": met}
 
 
@@ -97,7 +99,7 @@ def main(argv=None):
              "Each die draws one deviation of its replica column's T_SAE, from the model's spread, and at "
              f"each pass temperature the weakest of the {sense.TESTED_BITS} tested bits' read currents. "
              "The split yield counts the dice whose final code gives the weakest bit a split of at least "
-             f"{1e3 * search_bench.REQUIRED_INPUT_V:.0f} mV at both temperatures.", "",
+             f"{1e3 * SPLIT_LIMIT_V:.0f} mV at both temperatures.", "",
              "| corner | dice | " + " | ".join(f"code {code}" for code in sense.CODES)
              + " | flagged | split yield |",
              "|---|---|" + "---|" * len(sense.CODES) + "---|---|"]

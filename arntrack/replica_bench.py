@@ -28,8 +28,21 @@ def read_ns(code):
     return 2.0 + 24.0 / (code + 1)
 
 
-def stop_ns():
-    return max(START_NS + CYCLE_NS, START_NS + read_ns(0) + PRECHARGE_LAG_NS + RESTORE_NS)
+# Each code runs in a deck of its own: a deck's time steps follow every event in it, and the
+# codes' events fall at different times, so eight decks of one column cost about half as much as
+# one deck of eight, and each stops when its own read is done.
+
+
+def stop_ns(codes=CODES):
+    """Past the slowest code's restore, and past a whole cycle from the start's 50 % point for
+    the energy code's meter."""
+    slowest = min(codes)
+    return max(START_NS + CYCLE_NS + 1.0, START_NS + read_ns(slowest) + PRECHARGE_LAG_NS + RESTORE_NS)
+
+
+def code_groups(codes=CODES):
+    """The codes of each deck."""
+    return [[code] for code in codes]
 
 
 def probes(label):
@@ -58,7 +71,7 @@ def deck(header, netlist, vdd, codes=CODES, stop=None, columns=None):
     reset.set(RESET_END_NS, 0)
 
     lines = [
-        "arntrack replica: eight replica columns at codes 0 to 7",
+        f"arntrack replica: replica columns at {', '.join(f'code {code}' for code in columns.values())}",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'macro' / 'bench.spice'}",
@@ -152,15 +165,18 @@ def figures(rows, energy_pj):
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
-    waves = simulate(folder, text, stop_ns(), "replica")
-    rows = {code: code_timing(waves, code, vdd) for code in CODES}
-
-    # the source's current is negative while it delivers charge
-    start = rows[ENERGY_CODE]["t_start"]
-    delivered = -measure.charge(waves["time"], measure.vector(waves, "i(vvddr)"),
-                                start, start + CYCLE_NS * 1e-9)
-    energy_pj = 1e12 * delivered * vdd
+    rows = {}
+    for index, codes in enumerate(code_groups()):
+        text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, codes=codes,
+                    stop=stop_ns(codes))
+        waves = simulate(folder, text, stop_ns(codes), f"replica_{index}")
+        rows.update({code: code_timing(waves, code, vdd) for code in codes})
+        if ENERGY_CODE in codes:
+            # the source's current is negative while it delivers charge
+            start = rows[ENERGY_CODE]["t_start"]
+            delivered = -measure.charge(waves["time"], measure.vector(waves, "i(vvddr)"),
+                                        start, start + CYCLE_NS * 1e-9)
+            energy_pj = 1e12 * delivered * vdd
 
     for name, value in figures(rows, energy_pj).items():
         print(f"{name} = {value:.4g}")

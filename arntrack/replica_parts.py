@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 
 from arntrack import measure, stimulus
-from arntrack.column_decks import KLU, PRECHARGE_END_NS, RESET_END_NS, ROOT, SENSE_AMPS_PER_SAE, START_NS
+from arntrack.column_decks import KLU, PRECHARGE_END_NS, RESET_END_NS, ROOT, SENSE_AMPS_PER_SAE, START_NS, simulate
 
 CELLS = 8
 
@@ -45,9 +45,30 @@ TRIP_DEVICES = ("XT1E", "XT1P", "XT1C", "XY1A", "XY1B", "XY1C", "XY1D", "XY1E", 
 TRIP_NETS = {"resetb": "vdd", "vddp": "vdd", "rbl1": "rbl", "wlr2": "out"}
 
 
-def stop_ns():
-    return (RAMP_NS + PREDROP_V / PREDROP_SLOPE + (MAX_TRIP_V - PREDROP_V) / min(RAMP_SLOPES)
-            + RAMP_TAIL_NS)
+# Each part runs in a deck of its own. A deck's time steps follow every event in it, so parts whose
+# events fall at different times cost about half as much apart as together, and each deck stops
+# when its own part is done.
+RAMP_PARTS = [f"ramp{index}" for index in range(len(RAMP_SLOPES))]
+PARTS = ["wordline", "cells", "probes", "trip"] + RAMP_PARTS
+SLOWEST = RAMP_SLOPES.index(min(RAMP_SLOPES))
+
+
+def ramp_stop_ns(slope):
+    return RAMP_NS + PREDROP_V / PREDROP_SLOPE + (MAX_TRIP_V - PREDROP_V) / slope + RAMP_TAIL_NS
+
+
+def stop_ns(part):
+    if part in RAMP_PARTS:
+        return ramp_stop_ns(RAMP_SLOPES[RAMP_PARTS.index(part)])
+    if part == "trip":
+        return ramp_stop_ns(RAMP_SLOPES[SLOWEST])
+    if part == "cells":
+        return RAMP_NS + len(CELL_DROPS_V) * CELL_STEP_NS + 0.5
+    if part == "wordline":
+        return START_NS + 2 * CELL_FULL_NS + 1.0
+    if part == "probes":
+        return RAMP_NS + PROBE_NS + RAMP_TAIL_NS
+    raise ValueError(f"no parts deck {part!r}")
 
 
 def _column(name, start, sae_load=False):
@@ -87,8 +108,8 @@ def trip_copy_lines(schematic=ROOT / "cells" / "replica_column.spice"):
             ".ends trip_copy"]
 
 
-def deck_lines(vdd):
-    """Lines of every part, to follow the header, netlist and bench includes of a deck."""
+def shared_lines():
+    """Reset, precharge and start drivers and a low level, which every parts deck carries."""
     start = stimulus.Waveform()
     start.set(START_NS, 1)
     pre_b = stimulus.Waveform()
@@ -96,94 +117,137 @@ def deck_lines(vdd):
     reset = stimulus.Waveform(start=1)
     reset.set(RESET_END_NS, 0)
 
-    lines = ["", "* replica parts: shared pins"]
+    lines = ["", "* shared pins"]
     lines += stimulus.static_lines("lo", 0)
     lines += stimulus.driver_lines("reset", reset)
     lines += [f"v_start start_n 0 pwl({start.pwl()})", f"v_pre_b pre_b_n 0 pwl({pre_b.pwl()})",
               "xdst start_n start vdd 0 bench_driver", "xdpr pre_b_n pre_b vdd 0 bench_driver"]
-
-    # start path: rbl1 held at the supply through a meter, so wlr1 rises into its cells' gates,
-    # nothing trips, and the on-cell's current shows how long it lags its wordline
-    lines += ["", "* start path to wlr1"]
-    lines += _column("pw", "start")
-    lines += [f"vhold pw_rbl1 0 {{vdd}}", f"rhold pw_rbl1 xpw.rbl1 {HOLD_OHMS}"]
-
-    # cell current: the replica cell reading with wl and on at the supply, rbl stepped down
-    levels = " ".join(f"{RAMP_NS + index * CELL_STEP_NS:.3f}n {{vdd - {drop}}} "
-                      f"{RAMP_NS + (index + 1) * CELL_STEP_NS - 0.1:.3f}n {{vdd - {drop}}}"
-                      for index, drop in enumerate(CELL_DROPS_V))
-    lines += ["", "* replica cell read current against rbl", f"vcellrbl cellrbl 0 pwl(0 {{vdd}} {levels})"]
-    for index in range(CELL_COPIES):
-        lines += [f"vcell{index} cellrbl crbl{index} 0", f"xcell{index} crbl{index} vdd vdd vdd 0 replica_cell"]
-
-    # sub-bitline capacitance: start low, so wlr1 stays low and the cells only load rbl1
-    lines += ["", "* sub-bitline capacitance probes"]
-    edge = PROBE_EDGE_S * 1e9
-    probe = (f"pwl(0 0 {RAMP_NS}n 0 {RAMP_NS + edge}n {PROBE_CURRENT_A} {RAMP_NS + PROBE_NS}n "
-             f"{PROBE_CURRENT_A} {RAMP_NS + PROBE_NS + edge}n 0)")
-    for stage in (1, 2):
-        lines += _column(f"pc{stage}", "lo")
-        lines.append(f"iprobe{stage} xpc{stage}.rbl{stage} 0 {probe}")
-        lines.append(f".ic v(xpc{stage}.rbl1)={vdd} v(xpc{stage}.rbl2)={vdd}")
-
-    # The same probe on a column at code 0 with its wordline up: the seven off-cells' floating
-    # inner nodes charge through their pass gates and give that charge back as rbl falls.
-    lines += _column("pcw", "start")
-    lines.append(f"iprobew xpcw.rbl1 0 {probe}")
-    lines.append(f".ic v(xpcw.rbl1)={vdd} v(xpcw.rbl2)={vdd}")
-
-    # trip level spread: the copies share one slow ramp, each with its own mismatch
-    lines += ["", "* trip level copies"] + trip_copy_lines()
-    lines += _ramp("trip", "triprbl", min(RAMP_SLOPES), vdd)
-    lines += ["xdtrippb pre_b_n trippb vdd 0 bench_driver", "xdtrippre trippb trippre vdd 0 bench_driver"]
-    lines += [f"xtrip{index} triprbl tripout{index} trippre trippb vdd 0 trip_copy" for index in range(TRIP_COPIES)]
-
-    # handovers: both sub-bitlines of one column ramped at once, start low
-    lines += ["", "* stage handovers against the slope of their input"]
-    for index, slope in enumerate(RAMP_SLOPES):
-        name = f"ph{index}"
-        lines += _column(name, "lo", sae_load=True)
-        for stage in (1, 2):
-            lines += _ramp(f"r{index}_{stage}", f"x{name}.rbl{stage}", slope, vdd)
     return lines
 
 
-def deck(header, netlist, bench, vdd, title="arntrack replica parts", settings=(), extra=(), probes=()):
-    """The parts deck; settings follow the header, and extra circuits and their saved vectors
-    join the parts."""
-    lines = [title, f".include {header}", *settings, f".include {netlist}", f".include {bench}", "",
-             "vdd vdd 0 {vdd}"]
-    lines += deck_lines(vdd)
-    lines += list(extra)
-    lines += ["", ".save " + " ".join(saved() + list(probes))]
-    lines += [KLU, f".tran 0.01n {stop_ns():.3f}n 0 0.02n uic", ".end"]
-    return "\n".join(lines) + "\n"
+def part_lines(vdd, part):
+    """Lines of one part, to follow the shared pins."""
+    if part in RAMP_PARTS:
+        # handover: both sub-bitlines of one column ramped at once, start low
+        index = RAMP_PARTS.index(part)
+        name = f"ph{index}"
+        lines = ["", f"* stage handovers on a {RAMP_SLOPES[index]} V/ns ramp"] + _column(name, "lo", sae_load=True)
+        for stage in (1, 2):
+            lines += _ramp(f"r{index}_{stage}", f"x{name}.rbl{stage}", RAMP_SLOPES[index], vdd)
+        return lines
+
+    if part == "trip":
+        # the copies share the slowest ramp, each with its own mismatch
+        lines = ["", "* trip level copies"] + trip_copy_lines()
+        lines += _ramp("trip", "triprbl", RAMP_SLOPES[SLOWEST], vdd)
+        lines += ["xdtrippb pre_b_n trippb vdd 0 bench_driver", "xdtrippre trippb trippre vdd 0 bench_driver"]
+        return lines + [f"xtrip{index} triprbl tripout{index} trippre trippb vdd 0 trip_copy"
+                        for index in range(TRIP_COPIES)]
+
+    if part == "wordline":
+        # rbl1 held at the supply through a meter, so wlr1 rises into its cells' gates, nothing
+        # trips, and the on-cell's current shows how long it lags its wordline
+        lines = ["", "* start path to wlr1"] + _column("pw", "start")
+        return lines + [f"vhold pw_rbl1 0 {{vdd}}", f"rhold pw_rbl1 xpw.rbl1 {HOLD_OHMS}"]
+
+    if part == "cells":
+        # the replica cell reading with wl and on at the supply, rbl stepped down
+        levels = " ".join(f"{RAMP_NS + index * CELL_STEP_NS:.3f}n {{vdd - {drop}}} "
+                          f"{RAMP_NS + (index + 1) * CELL_STEP_NS - 0.1:.3f}n {{vdd - {drop}}}"
+                          for index, drop in enumerate(CELL_DROPS_V))
+        lines = ["", "* replica cell read current against rbl", f"vcellrbl cellrbl 0 pwl(0 {{vdd}} {levels})"]
+        for index in range(CELL_COPIES):
+            lines += [f"vcell{index} cellrbl crbl{index} 0", f"xcell{index} crbl{index} vdd vdd vdd 0 replica_cell"]
+        return lines
+
+    if part == "probes":
+        # start low, so wlr1 stays low and the cells only load rbl1
+        lines = ["", "* sub-bitline capacitance probes"]
+        edge = PROBE_EDGE_S * 1e9
+        probe = (f"pwl(0 0 {RAMP_NS}n 0 {RAMP_NS + edge}n {PROBE_CURRENT_A} {RAMP_NS + PROBE_NS}n "
+                 f"{PROBE_CURRENT_A} {RAMP_NS + PROBE_NS + edge}n 0)")
+        for stage in (1, 2):
+            lines += _column(f"pc{stage}", "lo")
+            lines.append(f"iprobe{stage} xpc{stage}.rbl{stage} 0 {probe}")
+            lines.append(f".ic v(xpc{stage}.rbl1)={vdd} v(xpc{stage}.rbl2)={vdd}")
+
+        # The same probe on a column at code 0 with its wordline up: the seven off-cells' floating
+        # inner nodes charge through their pass gates and give that charge back as rbl falls.
+        lines += _column("pcw", "start")
+        lines.append(f"iprobew xpcw.rbl1 0 {probe}")
+        return lines + [f".ic v(xpcw.rbl1)={vdd} v(xpcw.rbl2)={vdd}"]
+    raise ValueError(f"no parts deck {part!r}")
 
 
-def saved():
-    nodes = ["start", "xpw.wlr1", "triprbl"] + [f"tripout{index}" for index in range(TRIP_COPIES)]
-    nodes += [f"xpc{stage}.rbl{stage}" for stage in (1, 2)] + ["xpcw.rbl1"]
-    for index in range(len(RAMP_SLOPES)):
-        name = f"xph{index}"
-        nodes += [f"{name}.rbl1", f"{name}.rbl2", f"{name}.wlr2", f"sae_ph{index}"]
-    return [f"v({node})" for node in nodes] + ["i(vhold)"] + [f"i(vcell{index})" for index in range(CELL_COPIES)]
+def saved(part):
+    if part in RAMP_PARTS:
+        name = f"xph{RAMP_PARTS.index(part)}"
+        nodes = [f"{name}.rbl1", f"{name}.rbl2", f"{name}.wlr2", f"sae_ph{RAMP_PARTS.index(part)}"]
+    elif part == "trip":
+        nodes = ["triprbl"] + [f"tripout{index}" for index in range(TRIP_COPIES)]
+    elif part == "wordline":
+        return ["v(start)", "v(xpw.wlr1)", "i(vhold)"]
+    elif part == "cells":
+        return [f"i(vcell{index})" for index in range(CELL_COPIES)]
+    else:
+        nodes = [f"xpc{stage}.rbl{stage}" for stage in (1, 2)] + ["xpcw.rbl1"]
+    return [f"v({node})" for node in nodes]
 
 
-def figures(waves, vdd):
-    """The model's replica inputs from one parts run, in s, V, A and F."""
-    time = waves["time"]
+def deck(header, netlist, vdd, title, lines, probes, stop, settings=()):
+    """One deck of circuits that follow the shared pins; settings follow the header."""
+    text = [title, f".include {header}", *settings, f".include {netlist}",
+            f".include {ROOT / 'macro' / 'bench.spice'}", "", "vdd vdd 0 {vdd}"]
+    text += shared_lines() + list(lines)
+    text += ["", ".save " + " ".join(probes), KLU, f".tran 0.01n {stop:.3f}n 0 0.02n uic", ".end"]
+    return "\n".join(text) + "\n"
+
+
+def run(folder, header, netlist, vdd, name, title="arntrack replica parts", settings=(), extra=None):
+    """Every parts deck in the run folder, and any extra decks given as {part: (lines, probes,
+    stop_ns)}; returns the waves of each."""
+    decks = {part: (part_lines(vdd, part), saved(part), stop_ns(part)) for part in PARTS}
+    decks.update(extra or {})
+    runs = []
+    for part, (lines, probes, stop) in decks.items():
+        text = deck(header, netlist, vdd, f"{title}: {part}", lines, probes, stop, settings)
+        runs.append(simulate(folder, text, stop, f"{name}_{part}"))
+    return runs
+
+
+def vectors(runs):
+    """Every vector of one run or of several, each with its own time axis."""
+    runs = [runs] if isinstance(runs, dict) else list(runs)
+    vectors = {}
+    for waves in runs:
+        for name, values in waves.items():
+            if name != "time":
+                vectors[name] = (waves["time"], values)
+
+    def lookup(name):
+        if name not in vectors:
+            raise measure.MeasureError(f"{name} not in the waveforms")
+        return vectors[name]
+    return lookup
+
+
+def figures(runs, vdd):
+    """The model's replica inputs from one parts run, or from the fast and slow parts runs
+    together, in s, V, A and F."""
+    lookup = vectors(runs)
 
     def wave(node):
-        return measure.node_wave(waves, node)
+        return lookup(f"v({node})")
 
     half = vdd / 2
     settled = PRECHARGE_END_NS * 1e-9
 
     # A stage's cells reach half their read current a lag after their wordline's 50 % point, so its
     # fall starts then. The hold source delivers the cell's current, so its own current is negative.
-    t_start = measure.crossing(time, wave("start"), half, "rise", after=settled)
-    t_wordline = measure.crossing(time, wave("xpw.wlr1"), half, "rise", after=t_start)
-    drawn = -measure.vector(waves, "i(vhold)")
+    t_start = measure.crossing(*wave("start"), half, "rise", after=settled)
+    t_wordline = measure.crossing(*wave("xpw.wlr1"), half, "rise", after=t_start)
+    time, held = lookup("i(vhold)")
+    drawn = -held
     full = measure.value_at(time, drawn, t_wordline + CELL_FULL_NS * 1e-9)
     if full <= 0:
         raise measure.MeasureError("the on-cell draws no current from the held sub-bitline")
@@ -193,8 +257,7 @@ def figures(waves, vdd):
     levels, means, sigmas = [], [], []
     for index, drop in enumerate(CELL_DROPS_V):
         at = (RAMP_NS + (index + 1) * CELL_STEP_NS - 0.2) * 1e-9
-        currents = [measure.value_at(time, measure.vector(waves, f"i(vcell{copy})"), at)
-                    for copy in range(CELL_COPIES)]
+        currents = [measure.value_at(*lookup(f"i(vcell{copy})"), at) for copy in range(CELL_COPIES)]
         if min(currents) <= 0:
             raise measure.MeasureError("a replica cell draws no read current")
         levels.append(drop)
@@ -207,43 +270,43 @@ def figures(waves, vdd):
     slowest = RAMP_SLOPES.index(min(RAMP_SLOPES))
     trips, handovers = {}, {}
     for stage in (1, 2):
-        t_switch = measure.crossing(time, wave(OUTPUT_NODES[stage].format(index=slowest)), half, "rise",
+        t_switch = measure.crossing(*wave(OUTPUT_NODES[stage].format(index=slowest)), half, "rise",
                                     after=settled)
-        trip = vdd - measure.value_at(time, wave(f"xph{slowest}.rbl{stage}"), t_switch)
+        trip = vdd - measure.value_at(*wave(f"xph{slowest}.rbl{stage}"), t_switch)
         if not LOWEST_TRIP_V < trip < MAX_TRIP_V:
             raise measure.MeasureError(f"stage {stage} trips at a drop of {trip:.3f} V")
         trips[stage] = trip
         rows = []
         for index in range(len(RAMP_SLOPES)):
-            rbl = wave(f"xph{index}.rbl{stage}")
+            time, rbl = wave(f"xph{index}.rbl{stage}")
             t_cross = measure.crossing(time, rbl, vdd - trip, "fall", after=settled)
             # slope at the trip level, over 50 mV either side
             t_above = measure.crossing(time, rbl, vdd - trip + 0.05, "fall", after=settled)
             t_below = measure.crossing(time, rbl, vdd - trip - 0.05, "fall", after=t_above)
             slope = 0.1 / (t_below - t_above)
-            t_out = measure.crossing(time, wave(OUTPUT_NODES[stage].format(index=index)), half, "rise",
+            t_out = measure.crossing(*wave(OUTPUT_NODES[stage].format(index=index)), half, "rise",
                                      after=settled)
             rows.append((slope, t_out - t_cross))
         handovers[stage] = sorted(rows)
 
     trip_levels = []
     for index in range(TRIP_COPIES):
-        t_switch = measure.crossing(time, wave(f"tripout{index}"), half, "rise", after=settled)
-        trip_levels.append(vdd - measure.value_at(time, wave("triprbl"), t_switch))
+        t_switch = measure.crossing(*wave(f"tripout{index}"), half, "rise", after=settled)
+        trip_levels.append(vdd - measure.value_at(*wave("triprbl"), t_switch))
 
-    def probe_fall(rbl, trip):
+    def probe_fall(time, rbl, trip):
         """Times at which a probed sub-bitline passes PROBE_START_V and the trip drop."""
         begin = measure.crossing(time, rbl, vdd - PROBE_START_V, "fall", after=settled)
         return begin, measure.crossing(time, rbl, vdd - trip, "fall", after=begin)
 
     capacitance = {}
     for stage in (1, 2):
-        begin, end = probe_fall(wave(f"xpc{stage}.rbl{stage}"), trips[stage])
+        begin, end = probe_fall(*wave(f"xpc{stage}.rbl{stage}"), trips[stage])
         capacitance[stage] = PROBE_CURRENT_A * (end - begin) / (trips[stage] - PROBE_START_V)
 
     # with the wordline up, the on-cell's current, from the cell deck at rbl's level, adds to the probe's
-    rbl = wave("xpcw.rbl1")
-    begin, end = probe_fall(rbl, trips[1])
+    time, rbl = wave("xpcw.rbl1")
+    begin, end = probe_fall(time, rbl, trips[1])
     inside = (time > begin) & (time < end)
     window = np.concatenate(([begin], time[inside], [end]))
     drops = vdd - np.interp(window, time, rbl)

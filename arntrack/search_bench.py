@@ -1,8 +1,9 @@
 """The model's trim search at one process: block decks at 1.62 V, -40 C and 125 C feed T_SAE
-(model.tsae) and the split (model.sense), and the tester's two passes and final code follow."""
+(model.tsae), the split and the sense amplifier's required input (model.sense), and the read path
+outside T_SAE, and the tester's two passes and final code follow."""
 import pathlib
 
-from arntrack import measure, replica_bench, replica_parts, stimulus
+from arntrack import measure, offset_copies, replica_bench, replica_parts, stimulus
 from arntrack.column_decks import ROOT, SENSE_AMPS_PER_SAE, data_column, simulate
 from model import sense, tsae
 
@@ -10,15 +11,7 @@ PASS_VDD = 1.62
 PASS_TEMPS = {"cold": -40, "hot": 125}
 CELL_COPIES = 8
 
-# A code passes when the weakest tested bit's split reaches this input. We take the
-# specification's bitline split limit until the required input comes from the offset bench.
-REQUIRED_INPUT_V = 0.100
-
-# Read access stays within 6 ns while T_SAE is no more than 6 ns less the read path outside it.
-# Clock to start and SAE to dout took 1.73 ns at ss_cold and 1.71 ns at ss_hot in the read bench.
 ACCESS_LIMIT_S = 6.0e-9
-OUTSIDE_TSAE_S = 1.73e-9
-TSAE_LIMIT_S = ACCESS_LIMIT_S - OUTSIDE_TSAE_S
 
 # bitline capacitance probe: a bench current from the idle column's bitline
 PROBE_CURRENT_A = 20e-6
@@ -26,23 +19,56 @@ PROBE_FROM_NS = 4.5
 PROBE_TO_NS = 5.5
 SHARE_CODE = replica_bench.SHARE_CODE
 
+# The read path outside T_SAE: a clock edge into the control, whose start and wl_en drive the
+# share column's replica and its data column as in the macro, and the data column's dout latch.
+CLOCK_NS = 2.5
+READ_STOP_NS = 12.0
+COLUMN_SELECTS = 4
+WIRE_FF = {"start": 5.0, "wl_en": 10.0, "pre_b": 10.0, "pre_b_position": 20.0, "sel": 10.0, "selb": 10.0,
+           "wr_en": 10.0, "capture": 10.0, "sae": 20.0}
 
-def pass_deck(header, netlist, temp):
-    """The replica's parts at the pass conditions, and for the split a data column on a replica at
-    the share code, bitcell copies for the read current and an idle column for C_BL."""
-    lines = []
+
+def read_path_lines():
+    clock = stimulus.Waveform()
+    clock.set(CLOCK_NS, 1)
+    lines = ["", "* read path: control from the clock pin, wl_en to four column selects"]
+    lines += stimulus.driver_lines("clk", clock)
+    lines += ["xcontrol clk hi lo lo lo lo lo lo lo lo lo lo lo reset sae_share pdc0 pdc1 pdc2 pdc3",
+              "+ ca0 ca1 ra0 ra1 ra2 ra3 dq0 dq1 dq2 dq3 wl_en start_read pre_b_read pre_b0 pre_b1 pre_b2 pre_b3",
+              "+ wr_en sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 capture vdd 0 control",
+              "xcolumn ca0 ca1 pdc0 pdc1 pdc2 pdc3 vdd 0 predecoder"]
+    lines += [f"xselect{index} lo wl_en pc_idle{index} vdd 0 column_select" for index in range(1, COLUMN_SELECTS)]
+    lines += [f"cw_start start_read 0 {WIRE_FF['start']}f", f"cw_wl_en wl_en 0 {WIRE_FF['wl_en']}f",
+              f"cw_pre_b pre_b_read 0 {WIRE_FF['pre_b']}f", f"cw_wr_en wr_en 0 {WIRE_FF['wr_en']}f",
+              f"cw_capture capture 0 {WIRE_FF['capture']}f", f"cw_sae sae_share 0 {WIRE_FF['sae']}f"]
+    for index in range(COLUMN_SELECTS):
+        lines += [f"cw_pre_b{index} pre_b{index} 0 {WIRE_FF['pre_b_position']}f",
+                  f"cw_sel{index} sel{index} 0 {WIRE_FF['sel']}f", f"cw_selb{index} selb{index} 0 {WIRE_FF['selb']}f"]
+    return lines
+
+
+def read_lines():
+    """A data column read on a replica at the share code, both started by the control from a clock
+    edge, and the data column's dout latch."""
     code = SHARE_CODE
-    lines += ["", "* data column on a replica at the share code, and an idle one for C_BL"]
+    lines = ["", "* data column on a replica at the share code"]
     lines += stimulus.static_lines("hi", 1)
-    lines += [f"xshare start {' '.join('hi' if (code >> bit) & 1 else 'lo' for bit in range(3))} reset"
+    lines += [f"xshare start_read {' '.join('hi' if (code >> bit) & 1 else 'lo' for bit in range(3))} reset"
               " sae_share pre_b vdd vdd 0 replica_column",
               ".ic v(xshare.rbl1)={vdd} v(xshare.rbl2)={vdd}"]
     lines += [f"xsharesa{index} vdd vdd sae_share sq{index} sqb{index} vdd 0 sense_amp"
               for index in range(1, SENSE_AMPS_PER_SAE)]
-    lines.append("xsharecontrol sae_share vdd 0 bench_load")
-    lines += data_column()
-    lines.append("xdata start pre_b reset sae_share lo hi vdd 0 trim_data_column")
+    lines += data_column(dout=True)
+    lines.append("xdata wl_en pre_b reset sae_share lo hi vdd 0 dout trim_data_column_dout")
     lines.append(".ic v(xdata.xsel.q)=0 v(xdata.xsel.qb)={vdd} v(xdata.bl)={vdd} v(xdata.blb)={vdd}")
+    return lines + read_path_lines()
+
+
+def bitline_lines():
+    """An idle data column for C_BL, and bitcell copies for the read current."""
+    lines = ["", "* idle data column for C_BL"]
+    lines += stimulus.static_lines("hi", 1)
+    lines += data_column()
     lines.append("xidle lo hi reset lo lo hi vdd 0 trim_data_column")
     lines.append(".ic v(xidle.bl)={vdd} v(xidle.blb)={vdd}")
     lines.append(f"iprobe xidle.bl 0 pwl(0 0 {PROBE_FROM_NS - 0.5}n 0 {PROBE_FROM_NS - 0.4}n "
@@ -53,51 +79,74 @@ def pass_deck(header, netlist, temp):
         lines.append(f"vbit{index} vdd cbl{index} 0")
         lines.append(f"xbit{index} cbl{index} vdd vdd vdd 0 bitcell")
         lines.append(f".ic v(xbit{index}.q)=0 v(xbit{index}.qb)={{vdd}}")
-
-    nodes = ["sae_share", "xdata.wl", "xdata.bl", "xdata.blb", "xdata.xsa.in", "xdata.xsa.inb", "xidle.bl"]
-    probes = [f"v({node})" for node in nodes] + [f"i(vbit{index})" for index in range(CELL_COPIES)]
-    return replica_parts.deck(header, netlist, ROOT / "macro" / "bench.spice", PASS_VDD,
-                              title=f"arntrack trim search: replica parts and a data column at {temp} C",
-                              settings=[f".temp {temp}", f".param vdd={PASS_VDD}"], extra=lines, probes=probes)
+    return lines
 
 
-def block_figures(waves, vdd):
-    """The model's inputs from one pass deck: the replica's parts, and for the split the data
-    wordline's delay, the bitcell's read current and its sigma, C_BL and the share of the split
-    that reaches the sense amplifier."""
-    time = waves["time"]
+def search_decks():
+    """The search's own decks, to run beside the replica's parts: {part: (lines, probes, stop_ns)}."""
+    read = ["clk", "start_read", "sae_share", "dout", "xdata.wl", "xdata.bl", "xdata.blb", "xdata.xsa.in",
+            "xdata.xsa.inb"]
+    bitline = [f"i(vbit{index})" for index in range(CELL_COPIES)] + ["v(xidle.bl)"]
+    return {"read": (read_lines(), [f"v({node})" for node in read], READ_STOP_NS),
+            "bitline": (bitline_lines(), bitline, PROBE_TO_NS + 1.0)}
 
-    def wave(name):
-        return measure.vector(waves, name)
+
+def run_pass(header, netlist, folder, name, temp):
+    """The replica's parts and the search's decks, and the offset copies, at one pass temperature."""
+    folder = pathlib.Path(folder)
+    settings = [f".temp {temp}", f".param vdd={PASS_VDD}"]
+    runs = replica_parts.run(folder, header, netlist, PASS_VDD, f"search_{name}",
+                             title=f"arntrack trim search at {temp} C", settings=settings, extra=search_decks())
+    text = offset_copies.deck(header, netlist, ROOT / "macro" / "bench.spice", temp, PASS_VDD)
+    offsets = offset_copies.offsets(simulate(folder, text, offset_copies.stop_ns(), f"search_{name}_offset"))
+    return runs, offsets
+
+
+def block_figures(runs, offsets, vdd):
+    """The model's inputs from one pass: the replica's parts, and for the split the data
+    wordline's delay, the bitcell's read current and its sigma, C_BL, the share of the split
+    that reaches the sense amplifier and the split that the worst amplifier of a word needs,
+    and the read path outside T_SAE."""
+    lookup = replica_parts.vectors(runs)
 
     half = vdd / 2
-    start = measure.crossing(time, wave("v(start)"), half, "rise", after=replica_parts.PRECHARGE_END_NS * 1e-9)
-    t_sae = measure.crossing(time, wave("v(sae_share)"), half, "rise", after=start)
-    t_wordline = measure.crossing(time, wave("v(xdata.wl)"), half, "rise", after=start)
-    bitline = measure.split(time, wave("v(xdata.blb)"), wave("v(xdata.bl)"), t_sae)
-    inputs = measure.split(time, wave("v(xdata.xsa.inb)"), wave("v(xdata.xsa.in)"), t_sae)
+    clock = measure.crossing(*lookup("v(clk)"), half, "rise", after=replica_parts.RESET_END_NS * 1e-9)
+    start = measure.crossing(*lookup("v(start_read)"), half, "rise", after=clock)
+    t_sae = measure.crossing(*lookup("v(sae_share)"), half, "rise", after=start)
+    t_dout = measure.crossing(*lookup("v(dout)"), half, "rise", after=t_sae)
+    t_wordline = measure.crossing(*lookup("v(xdata.wl)"), half, "rise", after=clock)
+    time, blb = lookup("v(xdata.blb)")
+    bitline = measure.split(time, blb, lookup("v(xdata.bl)")[1], t_sae)
+    time, inb = lookup("v(xdata.xsa.inb)")
+    inputs = measure.split(time, inb, lookup("v(xdata.xsa.in)")[1], t_sae)
     if bitline <= 0:
         raise measure.MeasureError("the data column did not split")
 
     # the cells' current settles within the first nanosecond from the .ic state
     at = PROBE_FROM_NS * 1e-9
     # each meter carries its cell's read current from the supply into the bitline
-    currents = [measure.value_at(time, wave(f"i(vbit{index})"), at) for index in range(CELL_COPIES)]
+    currents = [measure.value_at(*lookup(f"i(vbit{index})"), at) for index in range(CELL_COPIES)]
     if min(currents) <= 0:
         raise measure.MeasureError("a cell draws no read current")
-    fall = (measure.value_at(time, wave("v(xidle.bl)"), PROBE_FROM_NS * 1e-9)
-            - measure.value_at(time, wave("v(xidle.bl)"), PROBE_TO_NS * 1e-9))
+    time, idle = lookup("v(xidle.bl)")
+    fall = measure.value_at(time, idle, PROBE_FROM_NS * 1e-9) - measure.value_at(time, idle, PROBE_TO_NS * 1e-9)
     if fall <= 0:
         raise measure.MeasureError("the probed bitline did not fall")
     c_bl = PROBE_CURRENT_A * (PROBE_TO_NS - PROBE_FROM_NS) * 1e-9 / fall
 
+    offsets = offset_copies.check(offsets)
     return {
-        "parts": replica_parts.figures(waves, vdd),
+        "parts": replica_parts.figures(runs, vdd),
         "wordline": t_wordline - start,
         "i_cell": sum(currents) / len(currents),
         "i_cell_sigma": measure.sigma(currents),
         "c_bl": c_bl,
         "share": inputs / bitline,
+        "front": start - clock,
+        "back": t_dout - t_sae,
+        "offset_mean": float(offsets.mean()),
+        "offset_sigma": measure.sigma(offsets),
+        "required_input": sense.required_input(offsets),
     }
 
 
@@ -107,11 +156,20 @@ def model_split(code, blocks):
                                blocks["i_cell_sigma"], blocks["c_bl"], blocks["share"])
 
 
+def tsae_limit(blocks):
+    """The longest T_SAE that keeps read access within its limit, after the path outside it."""
+    return ACCESS_LIMIT_S - blocks["front"] - blocks["back"]
+
+
 def slowest_fast_enough(blocks):
     """Slowest code whose model T_SAE still fits the access limit; 8 where none does."""
     fast = [code for code in sense.CODES
-            if tsae.tsae_mean(sense.on_cells(code), blocks["parts"]) <= TSAE_LIMIT_S]
+            if tsae.tsae_mean(sense.on_cells(code), blocks["parts"]) <= tsae_limit(blocks)]
     return min(fast) if fast else len(sense.CODES)
+
+
+def passes(code, blocks):
+    return model_split(code, blocks) >= blocks["required_input"]
 
 
 def search(header, netlist, folder):
@@ -119,10 +177,9 @@ def search(header, netlist, folder):
     of each pass."""
     results = {}
     for name, temp in PASS_TEMPS.items():
-        text = pass_deck(header, netlist, temp)
-        waves = simulate(pathlib.Path(folder), text, replica_parts.stop_ns(), f"search_{name}")
-        blocks = block_figures(waves, PASS_VDD)
-        found = sense.first_passing_code(lambda code: model_split(code, blocks) >= REQUIRED_INPUT_V)
+        runs, offsets = run_pass(header, netlist, folder, name, temp)
+        blocks = block_figures(runs, offsets, PASS_VDD)
+        found = sense.first_passing_code(lambda code: passes(code, blocks))
         results[name] = {"blocks": blocks, "found": found, "boundary": slowest_fast_enough(blocks)}
     boundary = max(result["boundary"] for result in results.values())
     final, flag = sense.final_code(results["cold"]["found"], results["hot"]["found"], boundary)

@@ -21,11 +21,10 @@ SPLIT_SIGMAS = 5
 STEP_NS = 0.01
 MAX_STEP_NS = 0.02
 
-# model against transistors: one replica column at each middle code, and copies at the ends,
-# where the spread law is compared; each deck stops a margin past the model's slowest T_SAE
+# model against transistors: one replica column at each code, in a deck that stops a margin past
+# the model's slowest T_SAE; the model's spread is printed at the end codes
 CODES = range(8)
 SPREAD_CODES = (0, 7)
-SPREAD_COPIES = 3
 STOP_MARGIN = 1.4
 
 
@@ -159,19 +158,15 @@ def replica_runs(header, netlist, folder, vdd, name, columns, slowest_s):
 
 def agreement(header, netlist, folder, vdd, parts=None):
     """The model's T_SAE from the replica's parts at this corner against the transistors at the
-    eight codes, and both spreads at the end codes. A search pass run at this corner's supply and
-    temperature gives its parts, and no parts deck is run."""
+    eight codes. A search pass run at this corner's supply and temperature gives its parts, and
+    no parts deck is run."""
     if parts is None:
-        text = replica_parts.deck(header, netlist, ROOT / "macro" / "bench.spice", vdd)
-        parts = replica_parts.figures(simulate(folder, text, replica_parts.stop_ns(), "parts"), vdd)
+        parts = replica_parts.figures(replica_parts.run(folder, header, netlist, vdd, "parts"), vdd)
     model = {code: tsae.tsae_mean(sense.on_cells(code), parts) for code in CODES}
-
-    middle = [code for code in CODES if code not in SPREAD_CODES]
-    measured = replica_runs(header, netlist, folder, vdd, "codes", {f"c{code}": code for code in middle},
-                            max(model[code] for code in middle))
-    spread = {f"c{code}_{copy}": code for code in SPREAD_CODES for copy in range(SPREAD_COPIES)}
-    measured.update(replica_runs(header, netlist, folder, vdd, "spread", spread,
-                                 max(model[code] for code in SPREAD_CODES)))
+    measured = {}
+    for index, codes in enumerate(replica_bench.code_groups(CODES)):
+        measured.update(replica_runs(header, netlist, folder, vdd, f"codes_{index}",
+                                     {f"c{code}": code for code in codes}, max(model[code] for code in codes)))
 
     result = {}
     for code in CODES:
@@ -181,7 +176,6 @@ def agreement(header, netlist, folder, vdd, parts=None):
     result["tsae_error_pct"] = max(errors)
     for code in SPREAD_CODES:
         result[f"model_sigma_code{code}_pct"] = 100 * tsae.tsae_sigma_over_mean(sense.on_cells(code), parts)
-        result[f"sigma_code{code}_pct"] = measure.sigma_over_mean_pct(measured[code])
     result["model_trip_mv"] = 1e3 * parts["trip"][1]
     result["model_trip_sigma_mv"] = 1e3 * parts["trip_sigma"]
     result["model_rbl_ff"] = 1e15 * parts["c_rbl"][1]
@@ -221,6 +215,12 @@ def main(argv=None):
             print(f"{name}_cell_sigma_ua = {1e6 * blocks['i_cell_sigma']:.4g}")
             print(f"{name}_bitline_ff = {1e15 * blocks['c_bl']:.4g}")
             print(f"{name}_input_share_pct = {100 * blocks['share']:.4g}")
+            print(f"{name}_offset_mean_mv = {1e3 * blocks['offset_mean']:.4g}")
+            print(f"{name}_offset_sigma_mv = {1e3 * blocks['offset_sigma']:.4g}")
+            print(f"{name}_required_input_mv = {1e3 * blocks['required_input']:.4g}")
+            print(f"{name}_front_ns = {1e9 * blocks['front']:.4g}")
+            print(f"{name}_back_ns = {1e9 * blocks['back']:.4g}")
+            print(f"{name}_tsae_limit_ns = {1e9 * search_bench.tsae_limit(blocks):.4g}")
         print(f"flag = {int(flag)}")
 
     for name, value in agreement(header, netlist, folder, vdd, corner_parts).items():

@@ -207,3 +207,71 @@ first build's netlists and a few scratch decks of the kit's models. Four faults 
      - trim bench split at every corner; ``tests/test_replica_copies.py`` keeps the copy equal to
        the data path's cells
      - yes
+
+Review of the third plan
+------------------------
+
+The third version of the plan (an energy-first periphery, and the first read after wake inside
+the access budget) was read with the second build's netlists, a net-by-net energy ledger of one
+read at tt and scratch decks of the replica column alone. Five faults held. The energy-first
+periphery is not built yet, so the tests of R13 to R16 do not exist yet and those rows are in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 22 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - exists
+   * - R13
+     - A tripping gate trips about 1 V below the supply, so a stage cut off at its own trip still
+       lets its sub-bitline settle at 0.20 to 0.36 V, and both sub-bitlines cost about 0.57 pJ at tt
+       rather than the 0.30 pJ budgeted.
+     - high
+     - Each sub-bitline is budgeted at its trip level plus its slope times the cut-off delay
+       (about 0.55 pJ for both at tt), and the swing target is dropped.
+     - replica bench prints each sub-bitline's level at its trip and its floor at codes 6 and 7 at
+       every corner; read bench replica line
+     - no
+   * - R14
+     - A stage-2 cut taken from its own trip lands on the SAE path and adds 0.09 ns to T_SAE at tt
+       and 0.15 ns at ss_hot, while wlr2 still falls after SAE.
+     - high
+     - Stage 1 is cut on the start copy's spare input, and stage 2's wordline is ended from the
+       control's saeb after SAE.
+     - replica bench T_SAE and fit at ss_hot with the cut in place; wake bench T_SAE of the first
+       read after wake against a steady read
+     - partly: the wake bench prints ``tsae_first_ns`` and ``tsae_steady_ns``; the cut is not
+       built
+   * - R15
+     - Ending the data wordline within two gates of SAE puts SAE, or a copy of it, on all 64 local
+       wordline NANDs, about 110 fF that switch every read to save at most 0.1 pJ.
+     - high
+     - The local wordlines end through the four column-select gates with saeb as a third input,
+       and the replica's start copy gets the same input.
+     - read bench precharge line and access at ss_hot, with the wordline's fall after SAE printed
+     - no
+   * - R16
+     - The energy lines sit below their own floors (pre and the stage gates, the SAE net, the
+       scaled start copy, the data bitlines and the handover crossover), so the read comes to about
+       3.0 pJ against 2.45 pJ budgeted.
+     - high
+     - Every line is budgeted at its floor (2.98 pJ in all), and the last 0.5 pJ is named as levers
+       to try at block level, with read_energy left pending with its analysis if none closes it.
+     - read bench per-line meters; a ledger of the built version; block benches of each lever
+     - no
+   * - R17
+     - The CPU budget does not close: the other rows take 107 CPU minutes before trim and faults,
+       faults rerun at every corner take about 35, and the project's own loaded run took 328 CPU
+       minutes against 217 idle.
+     - medium
+     - The first read after wake is measured in the read bench's own first read and in the wake
+       bench, each fault sits on the shortest bench that its slip moves, the trim bench's search
+       decks are lightened, and CI is timed once pinned to two cores.
+     - README table of CPU minutes and peak memory per bench from a fresh-clone run, and one
+       fresh-clone run pinned to two cores with its wall time
+     - yes

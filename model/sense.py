@@ -1,12 +1,16 @@
 """Split of the weakest tested bit, the production trim search, and the model's error."""
 import math
 
+import numpy as np
+from scipy.optimize import brentq
 from scipy.stats import norm
 
 CODES = range(8)
 
 # a checkerboard and its inverse read every bit of 16 words once each way
 TESTED_BITS = 64
+# each of a word's four bits has its own sense amplifier
+AMPLIFIERS = 4
 
 
 def on_cells(code):
@@ -30,6 +34,24 @@ def weakest_split(tsae_s, wordline_s, i_cell_a, i_cell_sigma_a, c_bl_f, share, b
         return 0.0
     weakest = i_cell_a - weakest_sigmas(bits) * i_cell_sigma_a
     return max(weakest, 0.0) * (tsae_s - wordline_s) / c_bl_f * share
+
+
+def required_input(offsets, amplifiers=AMPLIFIERS):
+    """Split that the worst of a word's amplifiers needs, from the offsets of mismatch copies: the
+    median of the largest offset magnitude among `amplifiers` draws from their normal spread.
+    Every bit is read both ways, so an amplifier needs more than its offset's magnitude."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise ValueError("the offset spread needs two finite copies or more")
+    if amplifiers < 1:
+        raise ValueError("a word has at least one amplifier")
+    mean, sigma = float(offsets.mean()), float(offsets.std(ddof=1))
+    if sigma == 0:
+        return abs(mean)
+
+    def inside(level):
+        return norm.cdf((level - mean) / sigma) - norm.cdf((-level - mean) / sigma)
+    return brentq(lambda level: inside(level) ** amplifiers - 0.5, 0.0, abs(mean) + 20 * sigma)
 
 
 def first_passing_code(passes):

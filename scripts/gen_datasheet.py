@@ -30,7 +30,7 @@ ENERGY_PARTS = [
 TRIM_PASS_FIGURES = ("cold_code", "hot_code", "cold_boundary_code", "hot_boundary_code", "flag", "code")
 AGREEMENT_FIGURES = ([f"model_tsae_code{code}_ns" for code in CODES] + [f"tsae_code{code}_ns" for code in CODES]
                      + ["tsae_error_pct"]
-                     + [f"{kind}_code{code}_pct" for code in SPREAD_CODES for kind in ("model_sigma", "sigma")])
+                     + [f"model_sigma_code{code}_pct" for code in SPREAD_CODES])
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 CONDITIONS = re.compile(r"^\* run at (\w+), ([\d.]+) V, (-?[\d.]+) C(?:, res (\w+), cap (\w+))?")
 
@@ -597,26 +597,24 @@ def plot_energy(pyplot, data, footer):
 def plot_sigma(pyplot, data, footer):
     from matplotlib import ticker
 
-    figure, panels = pyplot.subplots(1, 2, figsize=(6.4, 3.2), sharey=True)
-    figure.subplots_adjust(bottom=0.24, right=0.82, wspace=0.08)
+    figure, panel = pyplot.subplots(figsize=(4.8, 3.2))
+    figure.subplots_adjust(bottom=0.24, right=0.74)
     on_cells = [code + 1 for code in SPREAD_CODES]
-    for panel, (kind, title) in zip(panels, (("model_sigma", "model"), ("sigma", "transistors"))):
-        for index, corner in enumerate(data["corners"]):
-            samples = [figures for (name, _), figures in data["trim"].items() if name == corner]
-            for figures in samples:
-                values = [figures[f"{kind}_code{code}_pct"] for code in SPREAD_CODES]
-                panel.plot(on_cells, values, "o-", color=f"C{index}", markersize=4, linewidth=0.8,
-                           label=corner if figures is samples[0] else None)
-        panel.set_xscale("log")
-        panel.set_yscale("log")
-        panel.set_xticks(on_cells, [str(n) for n in on_cells])
-        panel.xaxis.set_minor_formatter(ticker.NullFormatter())
-        panel.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
-        panel.yaxis.set_minor_formatter(ticker.FormatStrFormatter("%g"))
-        panel.set_xlabel("on-cells per stage, n")
-        panel.set_title(title)
-    panels[0].set_ylabel("sigma over mean of T_SAE (%)")
-    panels[1].legend(loc="upper left", bbox_to_anchor=(1.02, 1.0))
+    for index, corner in enumerate(data["corners"]):
+        samples = [figures for (name, _), figures in data["trim"].items() if name == corner]
+        for figures in samples:
+            values = [figures[f"model_sigma_code{code}_pct"] for code in SPREAD_CODES]
+            panel.plot(on_cells, values, "o-", color=f"C{index}", markersize=4, linewidth=0.8,
+                       label=corner if figures is samples[0] else None)
+    panel.set_xscale("log")
+    panel.set_yscale("log")
+    panel.set_xticks(on_cells, [str(n) for n in on_cells])
+    panel.xaxis.set_minor_formatter(ticker.NullFormatter())
+    panel.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
+    panel.yaxis.set_minor_formatter(ticker.FormatStrFormatter("%g"))
+    panel.set_xlabel("on-cells per stage, n")
+    panel.set_ylabel("model sigma over mean of T_SAE (%)")
+    panel.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0))
     save(pyplot, figure, "sigma_n.png", footer)
 
 
@@ -1095,8 +1093,8 @@ def write_sense(doc, data):
     if not data["agreement"]:
         doc.paragraph(
             "This run's trim testbench printed no model T_SAE and no spread by code (model_tsae_code0_ns to "
-            "model_tsae_code7_ns, tsae_code0_ns to tsae_code7_ns, tsae_error_pct, model_sigma_code0_pct, "
-            "sigma_code0_pct, model_sigma_code7_pct and sigma_code7_pct), so the model's agreement with the "
+            "model_tsae_code7_ns, tsae_code0_ns to tsae_code7_ns, tsae_error_pct, model_sigma_code0_pct and "
+            "model_sigma_code7_pct), so the model's agreement with the "
             "transistors and the spread against n are not shown. The model_agreement row is "
             f"{data['statuses']['model_agreement']} in this run.")
         return
@@ -1108,17 +1106,17 @@ def write_sense(doc, data):
                      + [f"{figures[f'model_tsae_code{code}_ns']:.2f} / {figures[f'tsae_code{code}_ns']:.2f}"
                         for code in SPREAD_CODES]
                      + [f"{figures['tsae_error_pct']:.1f} ({status})"]
-                     + [f"{figures[f'model_sigma_code{code}_pct']:.2f} / {figures[f'sigma_code{code}_pct']:.2f}"
-                        for code in SPREAD_CODES])
+                     + [f"{figures[f'model_sigma_code{code}_pct']:.2f}" for code in SPREAD_CODES])
     doc.table(["corner", "sample", "T_SAE code 0, model / transistors, ns", "T_SAE code 7, model / transistors, ns",
                f"worst error over the eight codes, % ({limit_text(agreement_row)})",
-               "sigma/mean code 0, model / transistors, %", "sigma/mean code 7, model / transistors, %"], table)
+               "model sigma/mean code 0, %", "model sigma/mean code 7, %"], table)
     doc.caption(f"Trim testbench, model against transistors ({pretty(sources['trim'])})")
     doc.paragraph(
-        "The transistors' spread at each end code comes from a few mismatch copies of one sample, so it "
-        "is a rough estimate.")
-    doc.image("sigma_n.png", "sigma over mean of T_SAE against n")
-    doc.caption(f"Sigma over mean of T_SAE against n at codes 0 and 7, trim testbench, model and transistors "
+        "The trim testbench measures one replica column at each code, so it gives no spread on transistors. "
+        "`make spread` compares the model's spread at codes 0 and 7 with 64 mismatch copies of the replica "
+        "column at each, outside CI (doc/model.md).")
+    doc.image("sigma_n.png", "model sigma over mean of T_SAE against n")
+    doc.caption(f"Model sigma over mean of T_SAE against n at codes 0 and 7, trim testbench "
                 f"({pretty(sources['trim'])})")
 
 

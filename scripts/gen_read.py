@@ -15,11 +15,16 @@ TRIM_CODE = 6
 # row 15, mux position 3: the far end of the wordline and of the decoder
 ADDRESS = 63
 
-# every read flips every dout bit, so each access is a measured edge
-CYCLES = [("write", ADDRESS, 0b0101), ("read", ADDRESS, 0b0101),
-          ("write", ADDRESS, 0b1010), ("read", ADDRESS, 0b1010),
-          ("write", ADDRESS, 0b0101), ("read", ADDRESS, 0b0101)]
-MEASURED = [3, 5]
+# Every read flips every dout bit, the first from dout's reset level of 0, so each access is a
+# measured edge. The first read is the first after the wake at the start of the run, and the
+# replica column's state then is not the one that a steady read leaves.
+CYCLES = [("write", ADDRESS, 0b1111), ("read", ADDRESS, 0b1111),
+          ("write", ADDRESS, 0b0000), ("read", ADDRESS, 0b0000),
+          ("write", ADDRESS, 0b1111), ("read", ADDRESS, 0b1111)]
+FIRST_READ = 1
+MEASURED = [1, 3, 5]
+ENERGY_READS = [3, 5]
+STEADY_READ = 5
 
 
 def deck():
@@ -76,11 +81,13 @@ def deck():
     lines.append(stimulus.worst_meas("front_ns", fronts))
     lines.append(stimulus.worst_meas("tsae_ns", tsaes))
     lines.append(stimulus.worst_meas("back_ns", backs))
+    lines.append(f".meas tran tsae_first_ns param='tsae_{FIRST_READ}*1e9'")
+    lines.append(f".meas tran tsae_steady_ns param='tsae_{STEADY_READ}*1e9'")
 
     lines += ["", "* supply charge over each measured read cycle, in all and by group"]
     for group, source in [("", "vdd"), *[(f"_{g}", f"v.xdut.vmeter_{g}") for g in GROUPS]]:
         charges = []
-        for read in MEASURED:
+        for read in ENERGY_READS:
             edge = edges[read]
             name = f"charge{group}_{read}"
             charges.append(name)

@@ -122,6 +122,15 @@ def deck():
                          f"targ v(dout{bit}) val={{vdd/2}} rise=1 td={wake_ns:.3f}n")
     lines.append(stimulus.worst_meas("wake_ns", names))
 
+    # The second wake's first read starts the replica column from its state after the sleep and
+    # the read after it from a steady read's, so their T_SAE shows any history in the column.
+    lines += ["", "* T_SAE of the first read after the second wake and of the read after it"]
+    for label, edge in (("first", second_edges[0]), ("steady", second_edges[1])):
+        lines.append(f".meas tran tsae_{label} trig v(xdut.start) val={{vdd/2}} rise=1 td={edge:.3f}n "
+                     f"targ v(xdut.sae) val={{vdd/2}} rise=1 td={edge:.3f}n")
+        lines.append(f".meas tran tsae_{label}_ns param='tsae_{label}*1e9'")
+    lines.append(".meas tran tsae_wake_excess_ns param='(tsae_first-tsae_steady)*1e9'")
+
     lines += ["", "* decay of the periphery as each wake starts"]
     for number, wake_ns in enumerate((FIRST_WAKE_NS, second_wake_ns)):
         lines.append(f".meas tran vddp_{number} find v(xdut.vddp) at={wake_ns - 0.5:.3f}n")
@@ -145,7 +154,8 @@ def deck():
                     lines.append(f".meas tran {label}_{window}_{row}_{column} "
                                  f"find v({stimulus.cell_node(row, column)}) at={at:.3f}n")
 
-    saved = ["v(wake)", "v(xdut.vddp)", "v(xdut.bl0)"] + [f"v(dout{bit})" for bit in range(4)]
+    saved = ["v(wake)", "v(xdut.vddp)", "v(xdut.bl0)", "v(xdut.start)", "v(xdut.sae)"]
+    saved += [f"v(dout{bit})" for bit in range(4)]
     saved += [f"v({stimulus.cell_node(row, column)})"
               for row in range(pattern.ROWS) for column in range(pattern.COLUMNS)]
     lines += [

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from model import sense
@@ -59,3 +60,21 @@ def test_tsae_error():
         sense.tsae_error_pct(math.nan, 1.0e-9)
     with pytest.raises(ValueError):
         sense.tsae_error_pct(1e-9, 0.0)
+
+
+def test_required_input_of_the_worst_amplifier():
+    # four amplifiers of sigma 7 mV: the worst offset's median is 1.40 sigma (P(|z| < k)^4 = 1/2)
+    offsets = np.random.default_rng(1).normal(0.0, 7e-3, 100000)
+    assert sense.required_input(offsets) == pytest.approx(1.403 * 7e-3, rel=0.01)
+    assert sense.required_input(offsets, amplifiers=1) == pytest.approx(0.674 * 7e-3, rel=0.01)
+    # a systematic offset adds in either order of the copies
+    shifted = [0.010 + value for value in (-2e-3, 1e-3, 3e-3, -2e-3)]
+    assert sense.required_input(shifted) == pytest.approx(sense.required_input(shifted[::-1]))
+    assert sense.required_input(shifted) > 0.010
+
+
+def test_required_input_rejects_too_few_or_garbled_copies():
+    with pytest.raises(ValueError):
+        sense.required_input([1e-3])
+    with pytest.raises(ValueError):
+        sense.required_input([1e-3, float("nan")])

@@ -16,9 +16,9 @@ def replica(fixed=1.0e-9, bitline=7.0e-9):
 
 
 def blocks(a=1.0e-9, b=7.0e-9, wordline=0.4e-9, i_cell=20e-6, sigma=1e-6, c_bl=140e-15,
-           share=0.9):
+           share=0.9, front=1.0e-9, back=0.73e-9, required=0.1):
     return {"parts": replica(a, b), "wordline": wordline, "i_cell": i_cell, "i_cell_sigma": sigma,
-            "c_bl": c_bl, "share": share}
+            "c_bl": c_bl, "share": share, "front": front, "back": back, "required_input": required}
 
 
 def test_model_split_follows_the_replica_model():
@@ -36,13 +36,18 @@ def test_slowest_fast_enough():
     assert search_bench.slowest_fast_enough(blocks(a=0.5e-9, b=1e-9)) == 0
     # nothing fits: every final code is flagged
     assert search_bench.slowest_fast_enough(blocks(a=4e-9)) == 8
+    # a slower path outside T_SAE leaves less for it: 1 + 7/n within 3.27 ns from n = 4 up
+    assert search_bench.tsae_limit(blocks(front=2.0e-9)) == pytest.approx(3.27e-9)
+    assert search_bench.slowest_fast_enough(blocks(front=2.0e-9)) == 3
 
 
 def test_weak_die_passes_only_at_slow_codes():
     weak = blocks(i_cell=4e-6, sigma=0.5e-6)
-    found = sense.first_passing_code(
-        lambda code: search_bench.model_split(code, weak) >= search_bench.REQUIRED_INPUT_V)
+    found = sense.first_passing_code(lambda code: search_bench.passes(code, weak))
     assert found[1] and found[0] < 7
     strong = blocks()
-    assert sense.first_passing_code(
-        lambda code: search_bench.model_split(code, strong) >= search_bench.REQUIRED_INPUT_V) == (7, True)
+    assert sense.first_passing_code(lambda code: search_bench.passes(code, strong)) == (7, True)
+    # a smaller required input lets the weak die pass at a faster code
+    easier = sense.first_passing_code(lambda code: search_bench.passes(code, blocks(i_cell=4e-6, sigma=0.5e-6,
+                                                                                     required=0.01)))
+    assert easier[0] > found[0]

@@ -148,18 +148,21 @@ pins for the microcontroller team's own simulations, whose reads fail at codes f
 passing code.
 
 The trim bench runs the same search with the T_SAE model (doc/model.md). At the corner's process
-and 1.62 V, a block deck at each pass temperature measures the replica column's parts on their
-own (the start path, the replica cells' read current against the sub-bitline level, each
+and 1.62 V, block decks at each pass temperature measure the replica column's parts on their own
+(the start path, the replica cells' read current against the sub-bitline level, each
 sub-bitline's capacitance, each handover's delay against the slope of its input and the spread of
 its trip level) and, for the split, the bitcell's read current and its sigma, C_BL and the share
-of the split that reaches the sense amplifier. `model/tsae.py` builds T_SAE from those parts,
-and `model/sense.py` gives the split of the weakest of the 64 tested bits and runs the search.
-At the corner itself the bench then compares the model's T_SAE with replica columns at all eight
-codes (three copies at codes 0 and 7 for the spread) and prints the worst error, and measures
-eight mismatch copies of replica and data column at the code found. The whole-macro benches run
-at code 6, the code that the search finds at every corner, and the project row trim_code holds
-it there. `make dice` runs the model's search over 10,000 dice of each process
-(doc/model-dice.md).
+of the split that reaches the sense amplifier. The same decks give the sense amplifier's required
+input (16 mismatch copies, the worst of a word's four amplifiers) and the read path outside T_SAE
+(a clock edge through the control to the replica's start, and SAE through a sense amplifier and
+dout latch to dout), from which the search takes the slowest code that meets 6 ns.
+`model/tsae.py` builds T_SAE from those parts, and `model/sense.py` gives the split of the
+weakest of the 64 tested bits, the required input, and runs the search. At the corner itself the
+bench then compares the model's T_SAE with one replica column at each of the eight codes and
+prints the worst error, and measures eight mismatch copies of replica and data column at the code
+found. The whole-macro benches run at code 6, the code that the search finds at every corner, and
+the project row trim_code holds it there. `make dice` runs the model's search over 10,000 dice of
+each process (doc/model-dice.md).
 
 ## Building and testing
 
@@ -172,7 +175,7 @@ rows and parts in `signoff/pending` are still open.
 | command | what it does |
 |---|---|
 | `make` | makes `.venv` with numpy, scipy and pytest, draws the replica column, types out the generated netlists and decks, and runs the whole-circuit checkerboard at tt |
-| `make test` | everything CI runs: the build, `signoff run` on each configuration in `signoff/` (six runs at once), and the project's own tests (pytest) |
+| `make test` | everything CI runs: the build, `signoff run` on each configuration in `signoff/`, and the project's own tests (pytest) |
 | `make png` | redraws `doc/replica_column.png` from the built GDS |
 | `make crossings` | the block benches at the crossings of the specification's ranges, outside CI (doc/notes/crossings.md) |
 | `make dice` | the trim bench at every corner, then the model's search over 10,000 dice of each process, outside CI (doc/model-dice.md, and the logic bench's table `tests/cases/model_dice.csv`) |
@@ -186,12 +189,12 @@ rows and parts in `signoff/pending` are still open.
 | bench | deck | circuit | figures |
 |---|---|---|---|
 | pattern | `benches/pattern.sp` | whole macro, 64 cycles at 20 ns, trim code 6, din driven to the inverse word on every read | correct_bits, image_errors |
-| read | `benches/read.sp` | whole macro at 50 MHz, word 63 (row 15, mux 3), both data values, trim code 6, a 0 V meter in each supply group | access_ns, energy_pj and energy_row_pj, energy_precharge_pj, energy_replica_pj, energy_sense_pj, energy_dout_pj, energy_control_pj, energy_rest_pj |
-| wake | `benches/wake.sp` | whole macro: vdd ramp with wake low, a wake from the decayed periphery, writes, a 5 us sleep with clk high, a second wake, reads at t_wake | wake_ns, wake_errors, asleep_vddp_v, asleep_bitline_v |
-| trim | `arntrack/trim_bench.py` | the model's search at the corner's process from block decks at 1.62 V, -40 C and 125 C, the model against replica columns at the eight codes, then K = 8 mismatch copies of replica column and data column at the code found | code, flag, cold_code, hot_code, split_mv, tsae_sigma_pct, tsae_error_pct, model_tsae_code0_ns to model_tsae_code7_ns, tsae_code0_ns to tsae_code7_ns, model_sigma_code0_pct, sigma_code0_pct, model_sigma_code7_pct, sigma_code7_pct |
+| read | `benches/read.sp` | whole macro at 50 MHz, word 63 (row 15, mux 3), writes and reads of 1111, 0000 and 1111 from the wake at the start of the run, trim code 6, a 0 V meter in each supply group | access_ns (worst of all three reads, the first after wake included), tsae_first_ns, tsae_steady_ns, energy_pj and energy_row_pj, energy_precharge_pj, energy_replica_pj, energy_sense_pj, energy_dout_pj, energy_control_pj, energy_rest_pj (the second and third reads) |
+| wake | `benches/wake.sp` | whole macro: vdd ramp with wake low, a wake from the decayed periphery, writes, a 5 us sleep with clk high, a second wake, reads at t_wake | wake_ns, wake_errors, asleep_vddp_v, asleep_bitline_v, tsae_first_ns and tsae_steady_ns (the first read after the second wake and the read after it) |
+| trim | `arntrack/trim_bench.py` | the model's search at the corner's process from block decks at 1.62 V, -40 C and 125 C (replica parts, a data column read from a clock edge through the control to its dout latch, 16 sense amplifier copies for the required input), the model against replica columns at the eight codes, then K = 8 mismatch copies of replica column and data column at the code found | code, flag, cold_code, hot_code, and at each pass the offset, required input, clock to start, SAE to dout and T_SAE limit, split_mv, tsae_sigma_pct, tsae_error_pct, model_tsae_code0_ns to model_tsae_code7_ns, tsae_code0_ns to tsae_code7_ns, model_sigma_code0_pct, model_sigma_code7_pct |
 | replica | `arntrack/replica_bench.py` | eight replica columns at codes 0 to 7 | tsae_code0_ns to tsae_code7_ns, fit_a_ns, fit_b_ns, tracking_share_pct, bitline_share_pct, rbl_min_v, replica_energy_pj |
 | cell | `benches/cell.sp` | 30 mismatch copies of the bitcell | write_margin_mv, read_margin_mv |
-| offset | `benches/offset.sp` | one sense amplifier with isolation, fed like a bitline, input staircase from -150 to 150 mV | offset_mv |
+| offset | `benches/offset.sp` | one sense amplifier with isolation, fed like a bitline, input staircase from -150 to 150 mV, in 3 mV steps from -60 to 60 mV and 15 mV steps outside | offset_mv |
 | retention | `benches/retention.sp` | array, header, clamps and always-on logic in sleep at 125 C | leakage_ua, header_ua, flipped_cells |
 | logic | `arntrack/logic_bench.py` | Icarus: `rtl/trim_search.sv` around `rtl/arntrack_behavioral.sv` (`benches/logic/trim_search_tb.sv`), the review's cases, resets in every state with an X check on every output, both sides of the access limit, the model's dice and 300 random dice against `model/sense.py` | failures |
 | flow | `arntrack/flow_bench.py` | the stock OpenROAD flow on `rtl/trim_search.sv` (`flow/`, sky130hd, 20 ns clock), then timing of the routed design at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate | violations, setup_slack_ns, hold_slack_ns |
@@ -199,7 +202,7 @@ rows and parts in `signoff/pending` are still open.
 `signoff/replica_column.toml` checks the drawn replica column alone (DRC, LVS, extraction and
 T_SAE at code 6 from `benches/replica_column.sp`). Five planted faults are patches in
 `tests/faults/`: the sense amplifier's input pair at logic-gate size (sa_offset), the replica's
-sub-bitline capacitors drawn 8 um square (read_access), the replica cell's pass gates 1 um long
+sub-bitline capacitors drawn 8 um square (replica_tsae), the replica cell's pass gates 1 um long
 (bitline_share, listed in `signoff/pending` because that row already misses at two corners), a
 broken sub-bitline spine in the layout script (lvs) and the trim search without its guard code
 (logic_bench). The two replica faults redraw the column from the patched netlist.

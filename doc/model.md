@@ -41,11 +41,17 @@ The data wordline rises with the replica's (same column select and driver), and 
 
 split(n) = (I_bit - z sigma_bit) (T_SAE(n) - t_wl,data) / C_BL x share, with z = 2.30
 
-z is the median of the lowest of 64 standard normal draws. I_bit and sigma_bit come from eight bitcell copies, C_BL from an idle data column pulled by a 20 uA bench current, and the share (the part of the bitline split that reaches the sense amplifier's inputs through the column mux and isolation) from a data column read on a replica at code 6. A code passes when the split reaches 100 mV. The tester's search then steps from code 7 toward 0 at -40 C and at 125 C, both at 1.62 V, and `model.sense.final_code` gives the final code and flag. The slowest code that still meets read access is the slowest code whose model T_SAE is within 6 ns less the read path outside T_SAE (4.27 ns).
+z is the median of the lowest of 64 standard normal draws. I_bit and sigma_bit come from eight bitcell copies, C_BL from an idle data column pulled by a 20 uA bench current, and the share (the part of the bitline split that reaches the sense amplifier's inputs through the column mux and isolation) from a data column read on a replica at code 6.
 
-## What the model does not yet take from a bench
+A code passes when that split reaches the input that the worst of a word's four sense amplifiers needs. Every bit is read both ways, so an amplifier needs more than the magnitude of its offset, and the required input is the median of the largest offset magnitude among four draws from the amplifiers' spread:
 
-The required input of 100 mV is the specification's split limit, not a figure of the offset bench, and the 1.73 ns of read path outside T_SAE was typed in from a read bench run. Both are listed in `signoff/pending`.
+P(|o| < V_req)^4 = 1/2, with o normal (mean and sigma of the copies' offsets)
+
+For an offset sigma of 7 mV and no mean this gives 9.8 mV (1.40 sigma). The offsets come from 16 copies of the sense amplifier, each with its column mux, dout latch and bitline loads as in the offset bench, in one deck at each pass temperature (`arntrack/offset_copies.py`). Each copy finds its threshold by successive approximation: after every firing its split steps against the decision, by 64 mV first and half as much each cycle, so six cycles end within 2 mV. The offset bench climbs a staircase instead, so each amplifier has read the same value many times before it flips. The two do not agree exactly, because the amplifier keeps a few millivolts of memory of its last decisions. With 30 samples each, the staircase gave 6.91 mV of sigma at tt and 6.49 mV at ff_cold, and the same amplifiers under successive approximation gave 6.82 mV and 4.95 mV (the offset bench's deck and a successive-approximation version of it, run on the same 30 samples at each of the two corners on 2026-12-25; that version was not kept as the offset bench). The required input can therefore read up to a quarter low. It comes to 5 to 11 mV, far below the weakest bit's split at any code that the search reaches, so the code found does not depend on it.
+
+The tester's search then steps from code 7 toward 0 at -40 C and at 125 C, both at 1.62 V, and `model.sense.final_code` gives the final code and flag.
+
+The slowest code that still meets read access is the slowest code whose model T_SAE is within 6 ns less the read path outside T_SAE. That path is measured in the same pass deck. A clock edge through a bench pin driver reaches the control, whose start and wl_en drive the share code's replica column and the data column as in the macro (wl_en through the data column's column select, with three more column selects as load), so clock to start is the front of the path. The data column's sense amplifier drives a dout latch and a pin load, so SAE to dout is its back. In the trim bench's run at tt of 2026-12-25 (`signoff sim signoff/arntrack.toml trim --corner tt`), clock to start took 0.87 ns cold and 0.82 ns hot, SAE to dout 0.47 and 0.51 ns, which leaves 4.64 to 4.68 ns for T_SAE at tt's process.
 
 ## Model dice
 
