@@ -14,7 +14,7 @@ GENERATED := macro/array.spice macro/row_decoder.spice macro/arntrack.spice macr
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 REPLICA_SCHEMATIC := cells/replica_column.spice cells/replica_cell.spice
 
-.PHONY: all build layout png checkerboard crossings dice datasheet test pytest signoff clean
+.PHONY: all build layout png checkerboard crossings dice spread datasheet test pytest signoff clean
 
 all: checkerboard
 
@@ -60,6 +60,18 @@ dice: build
 	mkdir -p build/dice/trim
 	for corner in $(DICE_CORNERS); do cp -r build/dice/$$corner/spec/trim/$${corner}_sample_1 build/dice/trim/; done
 	$(PY) -m arntrack.dice build/dice/trim --run "$(DICE_RUN)" --report doc/model-dice.md --table tests/cases/model_dice.csv
+
+# The model's spread law against 64 mismatch copies of the replica column at codes 0 and 7, outside
+# CI. signoff refuses a single sample, so both samples run and the table in doc/model.md takes the
+# first. The table is written even when the law misses, and the target then fails with signoff's
+# status.
+SPREAD_CORNERS := tt,ss_hot
+SPREAD_COMMAND := signoff sim spread/spread.toml spread --corner $(SPREAD_CORNERS) -j 3 --out build/spread
+SPREAD_RUN ?= the first samples of `make spread` (`$(SPREAD_COMMAND)`) on commit $(shell git rev-parse --short HEAD), $(shell date +%F)
+spread: build
+	status=0; $(SPREAD_COMMAND) || status=$$?; \
+	$(PY) -m arntrack.spread_report build/spread/spec/spread --run '$(SPREAD_RUN)' --doc doc/model.md || exit 1; \
+	exit $$status
 
 # the datasheet from a whole sign-off run: make datasheet RUN_NAME="fresh-clone CI run of commit ..."
 datasheet: $(PY)

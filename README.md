@@ -176,6 +176,7 @@ rows and parts in `signoff/pending` are still open.
 | `make png` | redraws `doc/replica_column.png` from the built GDS |
 | `make crossings` | the block benches at the crossings of the specification's ranges, outside CI (doc/notes/crossings.md) |
 | `make dice` | the trim bench at every corner, then the model's search over 10,000 dice of each process, outside CI (doc/model-dice.md, and the logic bench's table `tests/cases/model_dice.csv`) |
+| `make spread` | the model's spread law against 64 mismatch copies of the replica column at codes 0 and 7, at tt and ss_hot, outside CI (doc/model.md, section Spread of T_SAE) |
 | `make datasheet RUN_NAME="..."` | regenerates doc/datasheet.md and its plots from the last `signoff run` (adds matplotlib to `.venv`) |
 | `signoff sim signoff/arntrack.toml BENCH --corner tt` | one bench at one corner while designing |
 
@@ -256,5 +257,6 @@ pattern run sets the critical path (design note: CI time).
 | `flow/` | the OpenROAD flow configuration, constraints and timing script of the trim search |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `crossings/` | the configuration for the crossings, outside CI |
+| `spread/` | the configuration of the spread bench, outside CI |
 | `doc/` | the datasheet, the model's derivation, the design review table, the layout picture and notes on each design failure met so far |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

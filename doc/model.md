@@ -33,7 +33,9 @@ Each stage's current is the sum of n cells with independent mismatch, so its rel
 
 sigma(T_SAE)^2 = sum over stages of [ (d t_stage / d ln I)^2 sigma_I^2 / (mu_I^2 n) + sigma_trip^2 / S_n^2 ]
 
-Where the fall dominates, d t_stage / d ln I is about t_fall, and the cells' part is the law of the multi-stage dual replica bitline, sigma falling as 1/sqrt(n m) with m stages ("Comparative Analysis on Replica Techniques for Bit-Line Tracking in 14-nm node", section 3, equations 2.3 to 2.8). The trip term falls as 1/n, so it matters most at slow codes. The trim bench prints the model's and the transistors' sigma over mean at codes 0 and 7 (three copies of the replica column at each), so the two can be compared on the circuit.
+Where the fall dominates, d t_stage / d ln I is about t_fall, and the cells' part is the law of the multi-stage dual replica bitline, sigma falling as 1/sqrt(n m) with m stages ("Comparative Analysis on Replica Techniques for Bit-Line Tracking in 14-nm node", section 3, equations 2.3 to 2.8). The trip term falls as 1/n, so it matters most at slow codes.
+
+The law is tested on the circuit through the ratio of sigma over mean at code 0 to that at code 7, because the ratio depends on how the cells' part and the trip part share the spread and not on the overall level. Note that the model's two sigmas are sample sigmas too, from eight cell copies and sixteen trip copies in one parts run. Their own 90 % intervals span 0.70 to 1.80 and 0.77 to 1.44 times the estimate, so the model's figures move from sample to sample as well.
 
 ## Split and the trim search
 
