@@ -62,9 +62,9 @@ dice: build
 	$(PY) -m arntrack.dice build/dice/trim --run "$(DICE_RUN)" --report doc/model-dice.md --table tests/cases/model_dice.csv
 
 # The model's spread law against 64 mismatch copies of the replica column at codes 0 and 7, outside
-# CI. signoff refuses a single sample, so both samples run and the table in doc/model.md takes the
-# first. The table is written even when the law misses, and the target then fails with signoff's
-# status.
+# CI. signoff refuses a single sample, so both samples run, the table in doc/model.md takes the
+# first and the second is quoted beside it. The table is written even when the law misses, and the
+# target then fails with signoff's status.
 SPREAD_CORNERS := tt,ss_hot
 SPREAD_COMMAND := signoff sim spread/spread.toml spread --corner $(SPREAD_CORNERS) -j 3 --out build/spread
 SPREAD_RUN ?= the first samples of `make spread` (`$(SPREAD_COMMAND)`) on commit $(shell git rev-parse --short HEAD), $(shell date +%F)

@@ -63,8 +63,8 @@ def seeded_header(folder, header, name, seed):
 
 def copy_runs(header, netlist, folder, vdd, code, slowest_s, copies, columns, first_seed):
     """T_SAE of each mismatch copy at one code, deck after deck."""
-    # A stop on the 0.01 ns grid of ngspice's time points can fall a few ulps past the last point, and
-    # the run then ends in "timestep too small" (seen at ss_hot with 25.25 ns), so it is put midway.
+    # With a stop on the 0.01 ns grid of ngspice's time points, the last point can land a few ulps short
+    # of it and the run ends in "timestep too small" (seen at ss_hot with 25.25 ns), so it is put midway.
     stop = (math.ceil((START_NS + STOP_MARGIN * slowest_s * 1e9 + 1.0) / GRID_NS) + 0.5) * GRID_NS
     rows = []
     for deck_index, first in enumerate(range(0, copies, columns)):

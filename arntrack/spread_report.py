@@ -1,5 +1,6 @@
-"""Writes the spread bench's figures, from the first sample at each corner, into doc/model.md."""
+"""Writes the figures of a make spread run into doc/model.md, section Spread of T_SAE."""
 import argparse
+import math
 import pathlib
 import re
 import sys
@@ -9,6 +10,7 @@ CODES = (0, 7)
 SECTION = "## Spread of T_SAE"
 HEADING = "### Against the transistors"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+RATIO_FIGURES = ("sigma_ratio", "sigma_ratio_low", "sigma_ratio_high", "model_sigma_ratio")
 CODE_FIGURES = ("model_sigma_code{}_pct", "sigma_code{}_pct", "sigma_code{}_low_pct", "sigma_code{}_high_pct",
                 "model_tsae_code{}_ns", "tsae_code{}_ns")
 
@@ -37,22 +39,56 @@ def code_place(figures, code):
                  figures[f"sigma_code{code}_high_pct"])
 
 
+def listed(items):
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
 def conclusion(by_corner):
     corners_by_place = {}
     for corner, figures in by_corner.items():
         corners_by_place.setdefault(ratio_place(figures), []).append(corner)
-    phrases = [f"{where} {'it' if index else 'the measured 90 % interval'} at {' and '.join(corners)}"
+    phrases = [f"{where} {'it' if index else 'the measured 90 % interval'} at {listed(corners)}"
                for index, (where, corners) in enumerate(corners_by_place.items())]
-    outside = [f"{corner} code {code}" for corner, figures in by_corner.items() for code in CODES
-               if code_place(figures, code) != "inside"]
+    points_by_place = {}
+    for corner, figures in by_corner.items():
+        for code in CODES:
+            points_by_place.setdefault(code_place(figures, code), []).append(f"{corner} code {code}")
+    points_by_place.pop("inside", None)
+    outside = [f"{where} {'it' if index else 'its measured interval'} at {listed(points)}"
+               for index, (where, points) in enumerate(points_by_place.items())]
     if outside:
-        sigmas = f"The model's sigma over mean lies outside its measured interval at {', '.join(outside)}."
+        sigmas = f"The model's sigma over mean lies {', and '.join(outside)}."
     else:
         sigmas = "Each of the model's four sigmas over mean lies inside its measured interval."
     return f"The model's ratio lies {' and '.join(phrases)}. {sigmas}"
 
 
-def report(by_corner, run):
+def excess(by_corner):
+    """Spread of the transistors beyond the model's, in quadrature and in ps, where they spread more."""
+    points = []
+    for corner, figures in by_corner.items():
+        for code in CODES:
+            measured, model = figures[f"sigma_code{code}_pct"], figures[f"model_sigma_code{code}_pct"]
+            if measured > model:
+                extra = 10 * figures[f"tsae_code{code}_ns"] * math.sqrt(measured ** 2 - model ** 2)
+                points.append(f"{extra:.1f} ps at {corner} code {code}")
+    if not points:
+        return ""
+    return f"In quadrature the transistors spread more than the model by {listed(points)}."
+
+
+def second_samples(second):
+    """The second samples draw mismatch of their own; both corners of one sample share theirs."""
+    ratios = " and ".join(f"{figures['sigma_ratio']:.2f} ({figures['sigma_ratio_low']:.2f} to "
+                          f"{figures['sigma_ratio_high']:.2f}) at {corner}" for corner, figures in second.items())
+    models = " and ".join(f"{figures['model_sigma_ratio']:.2f}" for figures in second.values())
+    return ("Both corners of one sample draw the same mismatch, because the run's seed is the sample's number "
+            "at every corner, so the two corners are not independent checks. The second samples of the same "
+            f"run draw afresh and give ratios of {ratios}, against the model's {models} from their own parts "
+            "decks.")
+
+
+def report(by_corner, run, second=None):
     lines = [
         HEADING,
         "",
@@ -85,7 +121,10 @@ def report(by_corner, run):
                      f"| {figures['sigma_ratio_low']:.2f} to {figures['sigma_ratio_high']:.2f} "
                      f"| {figures['model_sigma_ratio']:.2f} | {ratio_place(figures)} |")
 
-    lines += ["", conclusion(by_corner), "", f"The figures are {run}.", ""]
+    lines += ["", " ".join(part for part in (conclusion(by_corner), excess(by_corner)) if part)]
+    if second:
+        lines += ["", second_samples(second)]
+    lines += ["", f"The figures are {run}.", ""]
     return "\n".join(lines)
 
 
@@ -107,15 +146,22 @@ def main(argv=None):
     parser.add_argument("--doc", type=pathlib.Path, default=pathlib.Path("doc/model.md"))
     args = parser.parse_args(argv)
 
-    by_corner = {}
+    by_corner, second = {}, {}
     for corner in CORNERS:
         figures = read_figures(args.runs / f"{corner}_sample_1" / "command.log")
-        missing = [name for name in ("sigma_ratio", "sigma_ratio_low", "sigma_ratio_high", "model_sigma_ratio")
-                   if name not in figures]
+        missing = [name for name in RATIO_FIGURES if name not in figures]
         if missing:
             raise ValueError(f"{corner} sample 1 printed no {', '.join(missing)}")
         by_corner[corner] = figures
-    args.doc.write_text(replace_section(args.doc.read_text(), report(by_corner, args.run)))
+
+        # the second sample is quoted where it finished
+        path = args.runs / f"{corner}_sample_2" / "command.log"
+        figures = read_figures(path) if path.exists() else {}
+        if all(name in figures for name in RATIO_FIGURES):
+            second[corner] = figures
+    if len(second) < len(CORNERS):
+        second = None
+    args.doc.write_text(replace_section(args.doc.read_text(), report(by_corner, args.run, second)))
 
 
 if __name__ == "__main__":

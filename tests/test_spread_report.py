@@ -20,6 +20,11 @@ def test_block_goes_at_the_end_of_its_section_once():
     assert once.endswith("## Split and the trim search\n\nThe split.\n")
 
 
+def test_second_samples_are_quoted_when_given():
+    block = spread_report.report({"tt": figures(2.2)}, "a run", second={"tt": figures(1.9)})
+    assert "draw afresh and give ratios of 2.00 (1.60 to 2.50) at tt, against the model's 1.90" in block
+
+
 def test_conclusion_names_the_corner_outside():
     text = spread_report.conclusion({"tt": figures(2.2), "ss_hot": figures(3.0)})
     assert "inside the measured 90 % interval at tt and above it at ss_hot" in text

@@ -191,6 +191,7 @@ rows and parts in `signoff/pending` are still open.
 | wake | `benches/wake.sp` | whole macro: vdd ramp with wake low, a wake from the decayed periphery, writes, a 5 us sleep with clk high, a second wake, reads at t_wake | wake_ns, wake_errors, asleep_vddp_v, asleep_bitline_v |
 | trim | `arntrack/trim_bench.py` | the model's search at the corner's process from block decks at 1.62 V, -40 C and 125 C, the model against replica columns at the eight codes, then K = 8 mismatch copies of replica column and data column at the code found | code, flag, cold_code, hot_code, split_mv, tsae_sigma_pct, tsae_error_pct, model_tsae_code0_ns to model_tsae_code7_ns, tsae_code0_ns to tsae_code7_ns, model_sigma_code0_pct, sigma_code0_pct, model_sigma_code7_pct, sigma_code7_pct |
 | replica | `arntrack/replica_bench.py` | eight replica columns at codes 0 to 7 | tsae_code0_ns to tsae_code7_ns, fit_a_ns, fit_b_ns, tracking_share_pct, bitline_share_pct, rbl_min_v, replica_energy_pj |
+| spread | `arntrack/spread_bench.py` (`spread/spread.toml`, outside CI) | the replica's parts deck for the model, then 64 mismatch copies of the replica column at code 0 and 64 at code 7, in decks of eight | model_sigma_code0_pct, sigma_code0_pct and its 90 % interval, the same at code 7, sigma_ratio with its interval, model_sigma_ratio, model_ratio_inside, the model's and the copies' mean T_SAE at both codes |
 | cell | `benches/cell.sp` | 30 mismatch copies of the bitcell | write_margin_mv, read_margin_mv |
 | offset | `benches/offset.sp` | one sense amplifier with isolation, fed like a bitline, input staircase from -150 to 150 mV | offset_mv |
 | retention | `benches/retention.sp` | array, header, clamps and always-on logic in sleep at 125 C | leakage_ua, header_ua, flipped_cells |

@@ -37,6 +37,30 @@ Where the fall dominates, d t_stage / d ln I is about t_fall, and the cells' par
 
 The law is tested on the circuit through the ratio of sigma over mean at code 0 to that at code 7, because the ratio depends on how the cells' part and the trip part share the spread and not on the overall level. Note that the model's two sigmas are sample sigmas too, from eight cell copies and sixteen trip copies in one parts run. Their own 90 % intervals span 0.70 to 1.80 and 0.77 to 1.44 times the estimate, so the model's figures move from sample to sample as well.
 
+The model leaves out the delay spread of the gates themselves, apart from their trip level: the start path to wlr1, each handover's NAND and buffer, and the SAE driver. These make up the fixed part a of T_SAE = a + b/n, which is most of T_SAE at code 7, so the omission would show there first.
+
+### Against the transistors
+
+`make spread` runs `arntrack/spread_bench.py` from `spread/spread.toml` with mismatch at tt and ss_hot, outside CI. At each corner the bench runs the parts deck once for the model, then measures 64 mismatch copies of the drawn replica column at code 0 and 64 at code 7, in decks of eight columns that each draw from a seed of their own. The interval on a measured sigma over mean is the 90 % chi-square interval of a sample sigma from 64 copies, and the interval on the ratio of code 0 to code 7 comes from the F distribution with 63 and 63 degrees of freedom.
+
+| corner | code | model sigma/mean | transistors sigma/mean | 90 % interval | model mean T_SAE | transistors mean T_SAE |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0.80 % | 0.59 % | 0.51 to 0.69 % | 7.87 ns | 8.35 ns |
+| tt | 7 | 0.25 % | 0.36 % | 0.32 to 0.43 % | 2.22 ns | 2.32 ns |
+| ss_hot | 0 | 1.00 % | 0.66 % | 0.58 to 0.78 % | 14.96 ns | 14.80 ns |
+| ss_hot | 7 | 0.35 % | 0.41 % | 0.36 to 0.48 % | 3.72 ns | 3.95 ns |
+
+| corner | ratio code 0 / code 7, transistors | 90 % interval | model's ratio | model's ratio against the interval |
+|---|---|---|---|---|
+| tt | 1.61 | 1.31 to 1.99 | 3.12 | above |
+| ss_hot | 1.62 | 1.31 to 1.99 | 2.81 | above |
+
+The model's ratio lies above the measured 90 % interval at tt and ss_hot. The model's sigma over mean lies above its measured interval at tt code 0 and ss_hot code 0, and below it at tt code 7 and ss_hot code 7. In quadrature the transistors spread more than the model by 6.0 ps at tt code 7 and 8.2 ps at ss_hot code 7.
+
+Both corners of one sample draw the same mismatch, because the run's seed is the sample's number at every corner, so the two corners are not independent checks. The second samples of the same run draw afresh and give ratios of 2.00 (1.62 to 2.46) at tt and 1.98 (1.61 to 2.44) at ss_hot, against the model's 3.85 and 3.41 from their own parts decks.
+
+The figures are the first samples of `make spread` (`signoff sim spread/spread.toml spread --corner tt,ss_hot -j 3 --out build/spread`) on commit 821eaba, 2026-12-25.
+
 ## Split and the trim search
 
 The data wordline rises with the replica's (same column select and driver), and the weakest of the 64 tested bits discharges its bitline from the data wordline's 50 % point until SAE:
