@@ -179,6 +179,7 @@ rows and parts in `signoff/pending` are still open.
 | `make png` | redraws `doc/replica_column.png` from the built GDS |
 | `make crossings` | the block benches at the crossings of the specification's ranges, outside CI (doc/notes/crossings.md) |
 | `make dice` | the trim bench at every corner, then the model's search over 10,000 dice of each process, outside CI (doc/model-dice.md, and the logic bench's table `tests/cases/model_dice.csv`) |
+| `make spread` | the model's spread law against 64 mismatch copies of the replica column at codes 0 and 7, at tt and ss_hot, outside CI (doc/model.md, section Spread of T_SAE) |
 | `make datasheet RUN_NAME="..."` | regenerates doc/datasheet.md and its plots from the last `signoff run` (adds matplotlib to `.venv`) |
 | `signoff sim signoff/arntrack.toml BENCH --corner tt` | one bench at one corner while designing |
 
@@ -193,6 +194,7 @@ rows and parts in `signoff/pending` are still open.
 | wake | `benches/wake.sp` | whole macro: vdd ramp with wake low, a wake from the decayed periphery, writes, a 5 us sleep with clk high, a second wake, reads at t_wake | wake_ns, wake_errors, asleep_vddp_v, asleep_bitline_v, tsae_first_ns and tsae_steady_ns (the first read after the second wake and the read after it) |
 | trim | `arntrack/trim_bench.py` | the model's search at the corner's process from block decks at 1.62 V, -40 C and 125 C (replica parts, a data column read from a clock edge through the control to its dout latch, 16 sense amplifier copies for the required input), the model against replica columns at the eight codes, then K = 8 mismatch copies of replica column and data column at the code found | code, flag, cold_code, hot_code, and at each pass the offset, required input, clock to start, SAE to dout and T_SAE limit, split_mv, tsae_sigma_pct, tsae_error_pct, model_tsae_code0_ns to model_tsae_code7_ns, tsae_code0_ns to tsae_code7_ns, model_sigma_code0_pct, model_sigma_code7_pct |
 | replica | `arntrack/replica_bench.py` | eight replica columns at codes 0 to 7 | tsae_code0_ns to tsae_code7_ns, fit_a_ns, fit_b_ns, tracking_share_pct, bitline_share_pct, rbl_min_v, replica_energy_pj |
+| spread | `arntrack/spread_bench.py` (`spread/spread.toml`, outside CI) | the replica's parts deck for the model, then 64 mismatch copies of the replica column at code 0 and 64 at code 7, in decks of eight | model_sigma_code0_pct, sigma_code0_pct and its 90 % interval, the same at code 7, sigma_ratio with its interval, model_sigma_ratio, model_ratio_inside, the model's and the copies' mean T_SAE at both codes |
 | cell | `benches/cell.sp` | 30 mismatch copies of the bitcell | write_margin_mv, read_margin_mv |
 | offset | `benches/offset.sp` | one sense amplifier with isolation, fed like a bitline, input staircase from -150 to 150 mV, in 3 mV steps from -60 to 60 mV and 15 mV steps outside | offset_mv |
 | retention | `benches/retention.sp` | array, header, clamps and always-on logic in sleep at 125 C | leakage_ua, header_ua, flipped_cells |
@@ -259,5 +261,6 @@ pattern run sets the critical path (design note: CI time).
 | `flow/` | the OpenROAD flow configuration, constraints and timing script of the trim search |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `crossings/` | the configuration for the crossings, outside CI |
+| `spread/` | the configuration of the spread bench, outside CI |
 | `doc/` | the datasheet, the model's derivation, the design review table, the layout picture and notes on each design failure met so far |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
