@@ -1,5 +1,6 @@
 """Deck pieces, bench timing and the ngspice call shared by the replica, search and trim benches."""
 import importlib.util
+import math
 import pathlib
 import subprocess
 
@@ -20,6 +21,12 @@ ROWS = 16
 WORD_BITS = 4
 SENSE_AMPS_PER_SAE = 4
 SENSE_OUT_FF = 2.0
+
+
+def clear_of_grid(stop_ns):
+    """A stop time halfway between two points of the decks' 10 ps print grid: a stop on the grid can
+    leave the last step a few ulps short, and ngspice then ends the run with 'timestep too small'."""
+    return math.floor(stop_ns * 100) / 100 + 0.005
 
 
 def array_loads():

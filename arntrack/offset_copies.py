@@ -2,7 +2,7 @@
 import numpy as np
 
 from arntrack import measure
-from arntrack.column_decks import KLU, ROOT
+from arntrack.column_decks import KLU, ROOT, clear_of_grid
 
 COPIES = 16
 
@@ -76,7 +76,7 @@ def deck(header, netlist, bench, temp, vdd, copies=COPIES):
 
 
 def stop_ns():
-    return CYCLES * CYCLE_NS
+    return clear_of_grid(CYCLES * CYCLE_NS)
 
 
 def offsets(waves, copies=COPIES):

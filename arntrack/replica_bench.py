@@ -8,7 +8,8 @@ import pathlib
 import sys
 
 from arntrack import measure, stimulus
-from arntrack.column_decks import KLU, PRECHARGE_END_NS, RESET_END_NS, ROOT, SENSE_AMPS_PER_SAE, START_NS, simulate
+from arntrack.column_decks import (KLU, PRECHARGE_END_NS, RESET_END_NS, ROOT, SENSE_AMPS_PER_SAE, START_NS,
+                                   clear_of_grid, simulate)
 
 CODES = range(8)
 ENERGY_CODE = 6
@@ -37,7 +38,7 @@ def stop_ns(codes=CODES):
     """Past the slowest code's restore, and past a whole cycle from the start's 50 % point for
     the energy code's meter."""
     slowest = min(codes)
-    return max(START_NS + CYCLE_NS + 1.0, START_NS + read_ns(slowest) + PRECHARGE_LAG_NS + RESTORE_NS)
+    return clear_of_grid(max(START_NS + CYCLE_NS + 1.0, START_NS + read_ns(slowest) + PRECHARGE_LAG_NS + RESTORE_NS))
 
 
 def code_groups(codes=CODES):

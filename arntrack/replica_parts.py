@@ -6,7 +6,8 @@ import pathlib
 import numpy as np
 
 from arntrack import measure, stimulus
-from arntrack.column_decks import KLU, PRECHARGE_END_NS, RESET_END_NS, ROOT, SENSE_AMPS_PER_SAE, START_NS, simulate
+from arntrack.column_decks import (KLU, PRECHARGE_END_NS, RESET_END_NS, ROOT, SENSE_AMPS_PER_SAE, START_NS,
+                                   clear_of_grid, simulate)
 
 CELLS = 8
 
@@ -58,6 +59,10 @@ def ramp_stop_ns(slope):
 
 
 def stop_ns(part):
+    return clear_of_grid(_end_ns(part))
+
+
+def _end_ns(part):
     if part in RAMP_PARTS:
         return ramp_stop_ns(RAMP_SLOPES[RAMP_PARTS.index(part)])
     if part == "trip":
@@ -210,6 +215,7 @@ def run(folder, header, netlist, vdd, name, title="arntrack replica parts", sett
     decks.update(extra or {})
     runs = []
     for part, (lines, probes, stop) in decks.items():
+        stop = clear_of_grid(stop)
         text = deck(header, netlist, vdd, f"{title}: {part}", lines, probes, stop, settings)
         runs.append(simulate(folder, text, stop, f"{name}_{part}"))
     return runs

@@ -10,7 +10,7 @@ import sys
 from scipy import stats
 
 from arntrack import measure, replica_bench, replica_parts
-from arntrack.column_decks import ROOT, START_NS, simulate
+from arntrack.column_decks import START_NS, simulate
 from model import sense, tsae
 
 CODES = (0, 7)
@@ -118,8 +118,7 @@ def main(argv=None):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     run_seed = int(os.environ["SIGNOFF_SEED"])
 
-    text = replica_parts.deck(header, netlist, ROOT / "macro" / "bench.spice", vdd)
-    parts = replica_parts.figures(simulate(folder, text, replica_parts.stop_ns(), "parts"), vdd)
+    parts = replica_parts.figures(replica_parts.run(folder, header, netlist, vdd, "parts"), vdd)
     model_sigma = {code: tsae.tsae_sigma_over_mean(sense.on_cells(code), parts) for code in CODES}
     model_mean = {code: tsae.tsae_mean(sense.on_cells(code), parts) for code in CODES}
 

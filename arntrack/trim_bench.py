@@ -11,7 +11,7 @@ import sys
 
 from arntrack import measure, replica_bench, replica_parts, search_bench, stimulus
 from arntrack.column_decks import (KLU, PRECHARGE_END_NS, RESET_END_NS, ROOT, ROWS, SENSE_AMPS_PER_SAE, START_NS,
-                                   WORD_BITS, data_column, simulate)
+                                   WORD_BITS, clear_of_grid, data_column, simulate)
 from model import sense, tsae
 
 CODE = 6
@@ -60,7 +60,7 @@ def probes(copy):
 def stop_ns(code):
     """End of the transient: T_SAE at code 6 is 4 ns at ss_hot, and the bitline part grows as 1/n.
     Every copy's activity after SAE costs run time, so the window is no longer than that."""
-    return START_NS + 1.0 + 30.0 / (code + 1)
+    return clear_of_grid(START_NS + 1.0 + 30.0 / (code + 1))
 
 
 def deck(header, netlist, vdd, code=CODE, copies=COPIES):
@@ -147,7 +147,7 @@ def figures(rows):
 
 def replica_runs(header, netlist, folder, vdd, name, columns, slowest_s):
     """T_SAE of each replica column, keyed by code."""
-    stop = replica_bench.START_NS + STOP_MARGIN * slowest_s * 1e9 + 1.0
+    stop = clear_of_grid(START_NS + STOP_MARGIN * slowest_s * 1e9 + 1.0)
     waves = simulate(folder, replica_bench.deck(header, netlist, vdd, columns=columns, stop=stop), stop, name)
     measured = {}
     for label, code in columns.items():

@@ -1,13 +1,22 @@
 # CI time
 
-CI runs `signoff run` whole on both configurations, six simulations at once (the trim runs take 3.3 GB each, and six stay under 20 GiB), then the planted faults one after another. The specification aims at 30 minutes, and 150 CPU minutes keep a machine of 2 cores well inside its 120-minute limit. Neither is met. The fresh-clone CI run of commit cc07b73 (2026-12-24) took 67 minutes and 328 CPU minutes on 8 cores: 46 minutes for the rows, then 20 minutes for the faults, whose runs took up to three times as long as the same benches in the rows. The used memory of the machine peaked at 19.2 GiB.
+CI runs `signoff run` whole on both configurations, then the project's tests. Machines of this kind may have only two cores, and CI must end within 120 minutes, so we keep CI within 150 CPU minutes on an idle machine and let the Makefile start one run a core, no more than fit in the memory at 3.4 GiB each (a trim run's peak) with 4 GiB kept for the rest of the machine and 20 GiB at most (five runs on a machine of 8 cores and 24 GiB, two on a machine of 2 cores).
 
-## Where the time goes
+## The failure on two cores
 
-The five pattern runs take about 96 CPU minutes in that run (70 in the run of commit 5b8bf2c, with fewer trim runs beside them), and the longest (ff_cold, 24 minutes) sets the critical path. Their step is capped at 0.2 ns, since a longer step across SAE resolved the sense amplifiers wrongly (design note: Whole-macro runs, time step across SAE), so 64 cycles of 20 ns cost at least 6,400 steps of the whole macro. The trim bench runs ten times (two samples at five corners), and since it carries the model's block decks and the model's comparison with the transistors at all eight codes, each run takes 8 to 11 minutes (88 CPU minutes in all). The faults then rerun their rows after all rows are done (150 offset runs, five read runs, five replica runs and the logic bench), which took 8 minutes in the run of commit 992a041 and 20 in that of commit cc07b73.
+The fresh-clone CI run of commit e5eebf4 took 44 minutes and 217 CPU minutes on an idle machine of 8 cores. Pinned to two cores (`taskset -c 0,1`) the same clone ran 123 minutes and failed: six runs shared two cores, and ten runs hit their benches' time-outs and gave no value (a pattern run after 45 minutes, a read run after 10, two wake runs after 10 and four trim runs after 30). A time-out is a failure, so the function, read access, wake-up and trim rows failed, and the replica MIM fault then had no met row to fail. In that run the trim bench took 75 CPU minutes (about 4 of each run's 7.5 minutes in the model's search decks, repeated at both pass temperatures in every run), the pattern runs 54, the faults about 35 (the replica MIM fault reran read access on five whole-macro runs), wake 16, read 12, the replica bench 12 and offset 10.
 
 ## Attempts
 
 1. Step caps (commit b6f0c66): the pattern deck's cap went from 0.1 to 0.2 ns and the block decks' from 10 to 20 ps, each checked against the finer runs (design note: Whole-macro runs, time step across SAE). The fresh-clone run then took 37 minutes and 196 CPU minutes.
 2. A shorter clock in the pattern bench (12 ns in place of 20 ns, in a scratch copy, `signoff sim signoff/arntrack.toml pattern --corner ff_cold` and `--corner ss_hot`, 2026-12-24). Both still scored 128 of 128 bits with no image error, but the runs took 1109 and 737 s against 1271 and 825 s in the fresh-clone CI run of commit 992a041, 11 to 13 % less, because the step count follows the edges more than the length of the run. It was not kept, so that the bench still clocks at the read bench's 50 MHz.
-3. The model's decks (this change): the parts deck at the corner is skipped where the corner is one of the search's own pass conditions (ss_hot, ss_cold and sf_cold), five ramps in place of seven, three copies at each spread code in place of four. A 50 ps step cap in the parts deck saved only 6 % (75 against 80 s at tt) and was not kept.
+3. The model's decks (commit cc07b73): the parts deck at the corner is skipped where the corner is one of the search's own pass conditions (ss_hot, ss_cold and sf_cold), five ramps in place of seven, three copies at each spread code in place of four. A 50 ps step cap in the parts deck saved only 6 % (75 against 80 s at tt) and was not kept.
+4. Block decks split, KLU and faults on short benches (this change). Each step was checked on the figures that it could move.
+   - KLU in the column decks. ngspice's KLU solver ran the old search deck in 79 s against 125 s for SPARSE, with every block figure equal to ten digits (search deck of the trim bench at tt, first sample, rerun in a scratch folder, 2026-12-25). The offset bench's single amplifier ran slower on KLU (4.7 against 3.7 s) and stays on SPARSE. The whole-macro decks were on KLU already.
+   - One part or code a deck. A deck's time steps follow every event in it, so columns whose events fall at different times cost far more together than apart. The replica bench's six fastest codes took 39 s in one deck and 21 s in six decks at ss_hot, with T_SAE, the bitline part and the sub-bitline minimum equal within 1 ps and 0.1 mV. The replica bench and the trim bench's comparison now run one code a deck, and the model's parts one part a deck (start path, cell current, capacitance probes, trip copies and each handover ramp), beside the search's data column read and its C_BL and bitcell deck. In the trim bench at tt the model's T_SAE at codes 0 and 6, the trip drop and C_RBL stayed within 0.5 %, 1 % and 0.1 fF of the single-deck run (`signoff sim signoff/arntrack.toml trim --corner tt`, before and after, 2026-12-25). Copies of one circuit that must draw their own mismatch stay in one deck (the trim bench's eight replica and data columns, the trip copies, the cell copies), since a deck of its own would give every copy the same draw.
+   - The trim bench's three transistor copies at codes 0 and 7, which could not test the spread law, are gone (`make spread` compares the law with 64 copies a code, outside CI).
+   - The offset bench's staircase keeps 3 mV steps from -60 to +60 mV and takes 15 mV steps outside, 53 cycles in place of 101. Offset sigma over 30 samples at tt was 6.91 mV before and after, every sample's offset equal (`signoff sim signoff/arntrack.toml offset --corner tt --samples 30`, 2026-12-25). A successive-approximation version, seven cycles a run, ran four times faster but gave 4.95 mV of sigma at ff_cold against 6.49 mV for the staircase on the same samples, because the amplifier keeps a few millivolts of memory of its last decisions, so it was not kept as the offset bench.
+   - The replica MIM fault now fails the project row replica_tsae (T_SAE at code 6 in the replica bench, at ss_hot and ss_cold), two replica runs, in place of read access on five whole-macro runs.
+   - A shorter sleep in the wake bench and relaxed Newton tolerances in the pattern deck were considered and not tried: the first would leave the periphery less decayed at the wake that it tests, and the second would loosen the deck behind the function rows. Gear integration ran the pattern deck at tt 5 % slower than trapezoidal (scratch rerun, 2026-12-25).
+
+{{RESULT}}
