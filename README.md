@@ -193,7 +193,7 @@ rows and parts in `signoff/pending` are still open.
 | read | `benches/read.sp` | whole macro at 50 MHz, word 63 (row 15, mux 3), writes and reads of 1111, 0000 and 1111 from the wake at the start of the run, trim code 6, a 0 V meter in each supply group | access_ns (worst of all three reads, the first after wake included), tsae_first_ns, tsae_steady_ns, energy_pj and energy_row_pj, energy_precharge_pj, energy_replica_pj, energy_sense_pj, energy_dout_pj, energy_control_pj, energy_rest_pj (the second and third reads) |
 | wake | `benches/wake.sp` | whole macro: vdd ramp with wake low, a wake from the decayed periphery, writes, a 5 us sleep with clk high, a second wake, reads at t_wake | wake_ns, wake_errors, asleep_vddp_v, asleep_bitline_v, tsae_first_ns and tsae_steady_ns (the first read after the second wake and the read after it) |
 | trim | `arntrack/trim_bench.py` | the model's search at the corner's process from block decks at 1.62 V, -40 C and 125 C (replica parts, a data column read from a clock edge through the control to its dout latch, 16 sense amplifier copies for the required input), the model against replica columns at the eight codes, then K = 8 mismatch copies of replica column and data column at the code found | code, flag, cold_code, hot_code, and at each pass the offset, required input, clock to start, SAE to dout and T_SAE limit, split_mv, tsae_sigma_pct, tsae_error_pct, model_tsae_code0_ns to model_tsae_code7_ns, tsae_code0_ns to tsae_code7_ns, model_sigma_code0_pct, model_sigma_code7_pct |
-| replica | `arntrack/replica_bench.py` | eight replica columns at codes 0 to 7 | tsae_code0_ns to tsae_code7_ns, fit_a_ns, fit_b_ns, tracking_share_pct, bitline_share_pct, rbl_min_v, replica_energy_pj |
+| replica | `arntrack/replica_bench.py` | one replica column at each of the codes 0 to 7, a deck each, with the four sense amplifiers and the control's input on SAE | tsae_code0_ns to tsae_code7_ns, fit_a_ns, fit_b_ns, tracking_share_pct, bitline_share_pct, rbl_min_v, replica_energy_pj |
 | spread | `arntrack/spread_bench.py` (`spread/spread.toml`, outside CI) | the replica's parts deck for the model, then 64 mismatch copies of the replica column at code 0 and 64 at code 7, in decks of eight | model_sigma_code0_pct, sigma_code0_pct and its 90 % interval, the same at code 7, sigma_ratio with its interval, model_sigma_ratio, model_ratio_inside, the model's and the copies' mean T_SAE at both codes |
 | cell | `benches/cell.sp` | 30 mismatch copies of the bitcell | write_margin_mv, read_margin_mv |
 | offset | `benches/offset.sp` | one sense amplifier with isolation, fed like a bitline, input staircase from -150 to 150 mV, in 3 mV steps from -60 to 60 mV and 15 mV steps outside | offset_mv |

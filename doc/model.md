@@ -21,6 +21,8 @@ t_fall(n) = integral from 0 to dV_trip of C_RBL dV / (n I_cell(V))
 
 I_cell(V) is the mean read current of eight replica cell copies with their wordline and select at the supply, metered while rbl is stepped down by 0 to 1.25 V in steps of 0.25 V. C_RBL is taken from an idle column whose sub-bitline is pulled by a 100 uA bench current, as the charge drawn over the time rbl takes to fall from 20 mV below the supply to the trip drop, so the tripping gate's own Miller charge near its trip is inside it. C_off comes from the same probe on a column at code 0 with its wordline up, where the on-cell's current (from the cell deck, at rbl's level) adds to the probe's. The handover is slower on a slow input, because the tripping gate's output rises only as fast as the pfet turns on, so t_h is read off the ramp deck at the slope that the cells give at the trip drop, S_n = n I_cell(dV_trip) / C_RBL, by interpolation in log slope. Down to half the slowest ramp's slope the handover is taken as switching at the trip level, with the slowest ramp's delay, since that ramp defines the trip level (n = 1 at ss_hot, with the off-cells' charge, falls at 0.086 V/ns).
 
+Each part runs in a deck of its own (`replica_parts.PARTS`), since a deck's time steps follow every event in it and the parts' events fall at different times. The five handover columns therefore draw the same mismatch, so the delay against slope comes from one column, as the trip level does.
+
 The off-cells of a stage matter too. Their pass gates open with the wordline, so their floating inner nodes charge from rbl and give that charge back as rbl falls, which slows the slow codes (seven off-cells at code 0, none at code 7). The model takes them as a capacitance per off-cell, C_off, so a stage with n on-cells sees C_RBL + (8 - n) C_off.
 
 The trip drop dV_trip is the handover's transfer point, the drop at which the stage output switches on the slowest ramp (0.085 V/ns). The tripping gate's output is a dynamic node with no DC level, so a slow ramp takes the place of a DC sweep. Any fixed level would do, since t_h is measured from the same level.
