@@ -23,7 +23,7 @@ I_cell(V) is the mean read current of eight replica cell copies with their wordl
 
 Each part runs in a deck of its own (`replica_parts.PARTS`), since a deck's time steps follow every event in it and the parts' events fall at different times. The five handover columns therefore draw the same mismatch, so the delay against slope comes from one column, as the trip level does.
 
-The off-cells of a stage matter too. Their pass gates open with the wordline, so their floating inner nodes charge from rbl and give that charge back as rbl falls, which slows the slow codes (seven off-cells at code 0, none at code 7). The model takes them as a capacitance per off-cell, C_off, so a stage with n on-cells sees C_RBL + (8 - n) C_off.
+The off-cells of a stage matter too. Their pass gates open with the wordline, so their floating inner nodes charge from rbl and give that charge back as rbl falls, which slows the slow codes (seven off-cells at code 0, none at code 7). The model takes them as a capacitance per off-cell, C_off, so a stage with n on-cells sees C_RBL + (8 - n) C_off. Every parts deck, like the replica and trim benches, reads once from its uic start, so its off-cells start with q where the start left it, as in a first read after wake. A steady read in the macro starts with q lower, left there by the last read, and is faster (design note: Replica off-cell history), so the model and the benches describe the first read after wake.
 
 The trip drop dV_trip is the handover's transfer point, the drop at which the stage output switches on the slowest ramp (0.085 V/ns). The tripping gate's output is a dynamic node with no DC level, so a slow ramp takes the place of a DC sweep. Any fixed level would do, since t_h is measured from the same level.
 
@@ -79,7 +79,7 @@ For an offset sigma of 7 mV and no mean this gives 9.8 mV (1.40 sigma). The offs
 
 The tester's search then steps from code 7 toward 0 at -40 C and at 125 C, both at 1.62 V, and `model.sense.final_code` gives the final code and flag.
 
-The slowest code that still meets read access is the slowest code whose model T_SAE is within 6 ns less the read path outside T_SAE. That path is measured in the same pass deck. A clock edge through a bench pin driver reaches the control, whose start and wl_en drive the share code's replica column and the data column as in the macro (wl_en through the data column's column select, with three more column selects as load), so clock to start is the front of the path. The data column's sense amplifier drives a dout latch and a pin load, so SAE to dout is its back. In the trim bench's run at tt of 2026-12-25 (`signoff sim signoff/arntrack.toml trim --corner tt`), clock to start took 0.87 ns cold and 0.82 ns hot, SAE to dout 0.47 and 0.51 ns, which leaves 4.64 to 4.68 ns for T_SAE at tt's process.
+The slowest code that still meets read access is the slowest code whose model T_SAE is within 6 ns less the read path outside T_SAE. That path is measured in the same pass deck. A clock edge through a bench pin driver reaches the control, whose start and wl_en drive the share code's replica column and the data column as in the macro (wl_en through the data column's column select, with three more column selects as load), so clock to start is the front of the path. The data column's sense amplifier drives a dout latch and a pin load, so SAE to dout is its back. In the first trim sample at tt of `signoff run signoff/arntrack.toml` on commit 84f8405 (2026-12-25), clock to start took 0.86 ns cold and 0.80 ns hot and SAE to dout 0.48 and 0.52 ns, which leaves 4.66 and 4.68 ns for T_SAE at tt's process. At ss's process it leaves 4.34 ns cold and 4.39 ns hot, where the read bench's own split (1.09 ns and 0.65 ns at ss_hot) would leave 4.26 ns.
 
 ## Model dice
 
