@@ -29,13 +29,23 @@ def clear_of_grid(stop_ns):
     return math.floor(stop_ns * 100) / 100 + 0.005
 
 
-def array_loads():
-    """Bitline and wordline loads as the array generator places them."""
-    path = ROOT / "scripts" / "gen_array.py"
-    spec = importlib.util.spec_from_file_location("gen_array", path)
+def _generator(name):
+    path = ROOT / "scripts" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
+    return module
+
+
+def array_loads():
+    """Bitline and wordline loads as the array generator places them."""
+    module = _generator("gen_array")
     return module.BITLINE_MIM_UM, module.BITLINE_WIRE_FF, module.WORDLINE_WIRE_FF
+
+
+def macro_wires():
+    """The top level's estimated wire loads, fF by net kind, as its generator places them."""
+    return dict(_generator("gen_macro").WIRE_FF)
 
 
 def data_column(dout=False):

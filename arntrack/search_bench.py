@@ -4,7 +4,7 @@ outside T_SAE, and the tester's two passes and final code follow."""
 import pathlib
 
 from arntrack import measure, offset_copies, replica_bench, replica_parts, stimulus
-from arntrack.column_decks import ROOT, SENSE_AMPS_PER_SAE, data_column, simulate
+from arntrack.column_decks import ROOT, SENSE_AMPS_PER_SAE, data_column, macro_wires, simulate
 from model import sense, tsae
 
 PASS_VDD = 1.62
@@ -24,13 +24,12 @@ SHARE_CODE = replica_bench.SHARE_CODE
 CLOCK_NS = 2.5
 READ_STOP_NS = 12.0
 COLUMN_SELECTS = 4
-WIRE_FF = {"start": 5.0, "wl_en": 10.0, "pre_b": 10.0, "pre_b_position": 20.0, "sel": 10.0, "selb": 10.0,
-           "wr_en": 10.0, "capture": 10.0, "sae": 20.0}
 
 
 def read_path_lines():
     clock = stimulus.Waveform()
     clock.set(CLOCK_NS, 1)
+    wires = macro_wires()
     lines = ["", "* read path: control from the clock pin, wl_en to four column selects"]
     lines += stimulus.driver_lines("clk", clock)
     lines += ["xcontrol clk hi lo lo lo lo lo lo lo lo lo lo lo reset sae_share pdc0 pdc1 pdc2 pdc3",
@@ -38,12 +37,12 @@ def read_path_lines():
               "+ wr_en sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 capture vdd 0 control",
               "xcolumn ca0 ca1 pdc0 pdc1 pdc2 pdc3 vdd 0 predecoder"]
     lines += [f"xselect{index} lo wl_en pc_idle{index} vdd 0 column_select" for index in range(1, COLUMN_SELECTS)]
-    lines += [f"cw_start start_read 0 {WIRE_FF['start']}f", f"cw_wl_en wl_en 0 {WIRE_FF['wl_en']}f",
-              f"cw_pre_b pre_b_read 0 {WIRE_FF['pre_b']}f", f"cw_wr_en wr_en 0 {WIRE_FF['wr_en']}f",
-              f"cw_capture capture 0 {WIRE_FF['capture']}f", f"cw_sae sae_share 0 {WIRE_FF['sae']}f"]
+    lines += [f"cw_start start_read 0 {wires['start']}f", f"cw_wl_en wl_en 0 {wires['wl_en']}f",
+              f"cw_pre_b pre_b_read 0 {wires['pre_b']}f", f"cw_wr_en wr_en 0 {wires['wr_en']}f",
+              f"cw_capture capture 0 {wires['capture']}f", f"cw_sae sae_share 0 {wires['sae']}f"]
     for index in range(COLUMN_SELECTS):
-        lines += [f"cw_pre_b{index} pre_b{index} 0 {WIRE_FF['pre_b_position']}f",
-                  f"cw_sel{index} sel{index} 0 {WIRE_FF['sel']}f", f"cw_selb{index} selb{index} 0 {WIRE_FF['selb']}f"]
+        lines += [f"cw_pre_b{index} pre_b{index} 0 {wires['pre_b_position']}f",
+                  f"cw_sel{index} sel{index} 0 {wires['sel']}f", f"cw_selb{index} selb{index} 0 {wires['selb']}f"]
     return lines
 
 

@@ -21,8 +21,9 @@ SPLIT_SIGMAS = 5
 STEP_NS = 0.01
 MAX_STEP_NS = 0.02
 
-# model against transistors: one replica column at each code, in a deck that stops a margin past
-# the model's slowest T_SAE; the model's spread is printed at the end codes
+# Model against transistors: one replica column at each code, each in a deck of its own that stops a
+# margin past the model's T_SAE. Decks of one structure draw the same mismatch, so every code
+# reads the same column, as a die's replica does. The model's spread is printed at the end codes.
 CODES = range(8)
 SPREAD_CODES = (0, 7)
 STOP_MARGIN = 1.4

@@ -15,3 +15,7 @@ After the read-path change (doc/notes/read-access-slow-corners.md, attempt 7) th
 ## Search from the model's parts
 
 The fit a + b/n over the pass decks' replica columns is gone. Each pass deck now holds the replica column's parts, each measured on its own (doc/model.md), and the search takes T_SAE from `model/tsae.py` for both the split and the access boundary. With the first trip-level limit of 1.0 V the search failed at ss_cold, where stage 1 trips at a drop of 1.00 V on the slowest ramp, so the ramps and the cell current now reach 1.25 V. The trip-level copies first started with their dynamic output node set high by the start-up transient, since nothing cleared it, and never switched. They are now precharged as in the column.
+
+## Required input and access boundary from the same run
+
+Both inputs that were typed in now come from the pass decks. At each pass temperature 16 copies of the sense amplifier, with the offset bench's mux, latch and bitline loads, find their own thresholds by successive approximation, and the required input is the median of the largest offset magnitude of a word's four amplifiers (doc/model.md). It came to 8.8 to 11.7 mV in the first samples, against 100 mV before, and the search still finds code 7 in both passes at every corner. The data column on the code-6 replica is now started by the control from a clock edge, wl_en through its column select as in the macro, and its sense amplifier drives a dout latch, so clock to start and SAE to dout are measured where T_SAE is. At the ss process they leave 4.34 ns for T_SAE cold and 4.39 ns hot, against the 4.27 ns typed in before, and the boundary is code 5 (`signoff run signoff/arntrack.toml` on commit 84f8405, 2026-12-25, first samples).
