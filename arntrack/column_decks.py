@@ -7,6 +7,8 @@ import subprocess
 from arntrack import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+# bench-side pin drivers and loads
+BENCH_CELLS = ROOT / "macro" / "bench.spice"
 
 # bench timing, ns: the runs start from uic, so reset and precharge settle every node first
 RESET_END_NS = 2.0

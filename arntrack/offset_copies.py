@@ -2,7 +2,7 @@
 import numpy as np
 
 from arntrack import measure
-from arntrack.column_decks import KLU, ROOT, clear_of_grid
+from arntrack.column_decks import KLU, clear_of_grid
 
 COPIES = 16
 
@@ -84,10 +84,6 @@ def offsets(waves, copies=COPIES):
     time = waves["time"]
     end = (stop_ns() - 0.1) * 1e-9
     return [measure.value_at(time, measure.vector(waves, f"v(split{copy})"), end) for copy in range(copies)]
-
-
-def bench_path():
-    return ROOT / "macro" / "bench.spice"
 
 
 def check(values):

@@ -8,7 +8,7 @@ import pathlib
 import sys
 
 from arntrack import measure, stimulus
-from arntrack.column_decks import (KLU, PRECHARGE_END_NS, RESET_END_NS, ROOT, SENSE_AMPS_PER_SAE, START_NS,
+from arntrack.column_decks import (BENCH_CELLS, KLU, PRECHARGE_END_NS, RESET_END_NS, SENSE_AMPS_PER_SAE, START_NS,
                                    clear_of_grid, simulate)
 
 CODES = range(8)
@@ -75,7 +75,7 @@ def deck(header, netlist, vdd, codes=CODES, stop=None, columns=None):
         f"arntrack replica: replica columns at {', '.join(f'code {code}' for code in columns.values())}",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'macro' / 'bench.spice'}",
+        f".include {BENCH_CELLS}",
         "",
         "vdd vdd 0 {vdd}",
         "* own supply of the replica at the energy code",

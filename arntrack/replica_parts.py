@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 
 from arntrack import measure, stimulus
-from arntrack.column_decks import (KLU, PRECHARGE_END_NS, RESET_END_NS, ROOT, SENSE_AMPS_PER_SAE, START_NS,
+from arntrack.column_decks import (BENCH_CELLS, KLU, PRECHARGE_END_NS, RESET_END_NS, ROOT, SENSE_AMPS_PER_SAE, START_NS,
                                    clear_of_grid, simulate)
 
 CELLS = 8
@@ -202,7 +202,7 @@ def saved(part):
 def deck(header, netlist, vdd, title, lines, probes, stop, settings=()):
     """One deck of circuits that follow the shared pins; settings follow the header."""
     text = [title, f".include {header}", *settings, f".include {netlist}",
-            f".include {ROOT / 'macro' / 'bench.spice'}", "", "vdd vdd 0 {vdd}"]
+            f".include {BENCH_CELLS}", "", "vdd vdd 0 {vdd}"]
     text += shared_lines() + list(lines)
     text += ["", ".save " + " ".join(probes), KLU, f".tran 0.01n {stop:.3f}n 0 0.02n uic", ".end"]
     return "\n".join(text) + "\n"

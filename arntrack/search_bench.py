@@ -4,7 +4,7 @@ outside T_SAE, and the tester's two passes and final code follow."""
 import pathlib
 
 from arntrack import measure, offset_copies, replica_bench, replica_parts, stimulus
-from arntrack.column_decks import ROOT, SENSE_AMPS_PER_SAE, data_column, macro_wires, simulate
+from arntrack.column_decks import BENCH_CELLS, SENSE_AMPS_PER_SAE, data_column, macro_wires, simulate
 from model import sense, tsae
 
 PASS_VDD = 1.62
@@ -96,7 +96,7 @@ def run_pass(header, netlist, folder, name, temp):
     settings = [f".temp {temp}", f".param vdd={PASS_VDD}"]
     runs = replica_parts.run(folder, header, netlist, PASS_VDD, f"search_{name}",
                              title=f"arntrack trim search at {temp} C", settings=settings, extra=search_decks())
-    text = offset_copies.deck(header, netlist, ROOT / "macro" / "bench.spice", temp, PASS_VDD)
+    text = offset_copies.deck(header, netlist, BENCH_CELLS, temp, PASS_VDD)
     offsets = offset_copies.offsets(simulate(folder, text, offset_copies.stop_ns(), f"search_{name}_offset"))
     return runs, offsets
 

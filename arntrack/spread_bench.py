@@ -10,7 +10,8 @@ import sys
 from scipy import stats
 
 from arntrack import measure, replica_bench, replica_parts
-from arntrack.column_decks import START_NS, simulate
+from arntrack.column_decks import START_NS, clear_of_grid, simulate
+from arntrack.trim_bench import STOP_MARGIN
 from model import sense, tsae
 
 CODES = (0, 7)
@@ -18,8 +19,6 @@ COPIES = 64
 # a replica column takes about 260 MB in a deck, so three runs at once stay near 6 GB
 DECK_COLUMNS = 8
 LEVEL = 0.90
-STOP_MARGIN = 1.4
-GRID_NS = 0.01
 SEEDS_PER_RUN = 1000
 
 
@@ -63,9 +62,7 @@ def seeded_header(folder, header, name, seed):
 
 def copy_runs(header, netlist, folder, vdd, code, slowest_s, copies, columns, first_seed):
     """T_SAE of each mismatch copy at one code, deck after deck."""
-    # With a stop on the 0.01 ns grid of ngspice's time points, the last point can land a few ulps short
-    # of it and the run ends in "timestep too small" (seen at ss_hot with 25.25 ns), so it is put midway.
-    stop = (math.ceil((START_NS + STOP_MARGIN * slowest_s * 1e9 + 1.0) / GRID_NS) + 0.5) * GRID_NS
+    stop = clear_of_grid(START_NS + STOP_MARGIN * slowest_s * 1e9 + 1.0)
     rows = []
     for deck_index, first in enumerate(range(0, copies, columns)):
         name = f"code{code}_{deck_index}"

@@ -10,7 +10,7 @@ import pathlib
 import sys
 
 from arntrack import measure, replica_bench, replica_parts, search_bench, stimulus
-from arntrack.column_decks import (KLU, PRECHARGE_END_NS, RESET_END_NS, ROOT, ROWS, SENSE_AMPS_PER_SAE, START_NS,
+from arntrack.column_decks import (BENCH_CELLS, KLU, PRECHARGE_END_NS, RESET_END_NS, ROWS, SENSE_AMPS_PER_SAE, START_NS,
                                    WORD_BITS, clear_of_grid, data_column, simulate)
 from model import sense, tsae
 
@@ -76,7 +76,7 @@ def deck(header, netlist, vdd, code=CODE, copies=COPIES):
         f"arntrack trim: {copies} replica columns at code {code}, each with a data column",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'macro' / 'bench.spice'}",
+        f".include {BENCH_CELLS}",
         "",
         "vdd vdd 0 {vdd}",
         "",
