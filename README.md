@@ -253,8 +253,9 @@ the pass-gate fault, and one logic run) in 8.8 CPU minutes, and the replica colu
 configuration takes under a minute. The whole run took 60.6 minutes and 116.5 CPU minutes (user
 and system time of `.ci/run`), 54 minutes for the rows and 6 for the faults, and the machine's
 used memory peaked at 7.1 GiB. The five pattern runs take 43 % of the CPU time and set the
-critical path. A fresh clone of commit 3062635 on all 8 cores, five runs at once, took 30.2 minutes
-and 126.7 CPU minutes, with the same figures (design note: CI time).
+critical path. Fresh clones on all 8 cores, five runs at once, took 30.2 minutes and 126.7 CPU
+minutes (commit 3062635) and 27.6 minutes and 116.0 CPU minutes (commit af2cf1d), each with the
+same figures (design note: CI time).
 
 ## Repository
 

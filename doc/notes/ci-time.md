@@ -23,6 +23,6 @@ The fresh-clone CI run of commit e5eebf4 took 44 minutes and 217 CPU minutes on 
 
 `.ci/run` on a fresh clone of commit 0bfc5e8, pinned to two cores (`taskset -c 0,1`) with an empty HOME and the shared folder beside it, on an otherwise idle machine of 8 cores (2026-12-25): exit 0 in 60.6 minutes and 116.5 CPU minutes, both configurations SIGNOFF OPEN with only pending rows failing, 193 tests passed, and 7.1 GiB of used memory at the peak. The rows took 54 minutes and the faults 6. The benches' CPU minutes were pattern 50.5, trim 18.5, wake 16.2, read 10.1, offset 5.5, replica 2.4, cell 1.1 and retention 0.5, and the faults 8.8. Every figure of that run equals the one that `signoff run signoff/arntrack.toml` gave on 8 cores in the working folder of commit 84f8405, which differed from it only in the README.
 
-The same check on a fresh clone of commit 3062635 (documents, the model-dice table and a refactor whose decks are byte-identical after 0bfc5e8) on all 8 cores, five runs at once, exited 0 in 30.2 minutes and 126.7 CPU minutes, with the same figures. The CPU minutes run higher there because runs share the cores' hyperthreads, and the machine's used memory peaked at 13.1 GiB.
+The same check on a fresh clone of commit 3062635 (documents, the model-dice table and a refactor whose decks are byte-identical after 0bfc5e8) on all 8 cores, five runs at once, exited 0 in 30.2 minutes and 126.7 CPU minutes, with the same figures. The CPU minutes run higher there because runs share the cores' hyperthreads, and the machine's used memory peaked at 13.1 GiB. A last fresh clone, of commit af2cf1d (one path and one stop helper shared by the column decks, which stay byte-identical), exited 0 on 8 cores in 27.6 minutes and 116.0 CPU minutes, again with the same figures and 13.1 GiB at the peak.
 
-The pattern runs now take 43 % of the CPU time, and their longest (12.9 minutes) sets the critical path on two cores. The specification aims CI at 30 minutes. On two cores that is out of reach at 116.5 CPU minutes, and on 8 cores it was missed by 0.2 minutes.
+The pattern runs now take 43 % of the CPU time, and their longest (12.9 minutes) sets the critical path on two cores. The specification aims CI at 30 minutes. On two cores that is out of reach at 116.5 CPU minutes. On 8 cores the two fresh clones took 30.2 and 27.6 minutes, so the aim is met there only just, and not in every run.
