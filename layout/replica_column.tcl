@@ -250,10 +250,24 @@ proc foot_items {plan} {
         [pfet_group [list [dict get $plan out_p]]] [nfet_group [list [dict get $plan out_n]]]]
 }
 
+# Each select (XE*) sits left of the cell row that it drives, so an off row's select, which
+# switches every cycle, has a short wire, and its static input takes the spine.
+set selects [dict create]
+foreach device [lsort [dict keys $devices]] {
+    if {[regexp {^XE([0-9])} $device -> row]} { dict lappend selects on$row $device }
+}
+
 # rows from the top down; each is a list of anchor and item list pairs
 set floorplan {}
 foreach index {0 1 2 3 4 5 6 7 8 9} {
     set segments {}
+    set select [lindex [dict get $devices [lindex [dict get $stage_cells 1] $index].XPDL nets] 1]
+    if {[dict exists $selects $select]} {
+        set select_p {}
+        set select_n {}
+        foreach device [dict get $selects $select] { lappend select_[kind $device] $device }
+        lappend segments left [concat [pfet_group $select_p] [nfet_group $select_n]]
+    }
     dict for {stage cells} $stage_cells {
         lappend segments stage$stage [cell_items [lindex $cells $index]]
     }
@@ -269,13 +283,13 @@ lappend floorplan $segments
 # the fifteen pc loads, alone in their row so that pc has no long neighbour
 lappend floorplan [list left [concat [pfet_group $front_p] [nfet_group $front_n]]]
 
-# the precharge and reset complements and the thermometer decode (XD*, XE*)
+# the precharge and reset complements and the thermometer decode (XD*)
 set complements_p {XPRP XRBP}
 set complements_n {XPRN XRBN}
 set decode_p {}
 set decode_n {}
 foreach device [lsort -dictionary [dict keys $devices]] {
-    if {![regexp {^X[DE][0-9]} $device]} continue
+    if {![regexp {^XD[0-9]} $device]} continue
     lappend decode_[kind $device] $device
 }
 lappend floorplan [list left [concat [pfet_group $complements_p] [nfet_group $complements_n] \

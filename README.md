@@ -120,7 +120,9 @@ The same control edge starts the replica column through a device-for-device copy
 select and the local wordline driver, with the same load on the column select's output, so the
 replica's stage-1 wordline rises with the data wordline. Stage 1's wordline carries its eight
 replica cells as a local wordline carries its four bitcells. The n on-cells (the select acts on
-each cell's pull-down) discharge sub-bitline rbl1. A dynamic pfet trips when rbl1 is |Vtp| below
+each cell's pull-down) discharge sub-bitline rbl1. Every select is also high in precharge, so each
+off-cell's inner node is cleared before a read and the first read after wake takes as long as any
+other (design note: Replica, off-cell history). A dynamic pfet trips when rbl1 is |Vtp| below
 vddp, and a NAND3 and a buffer raise stage 2's wordline. Stage 2's fall trips an identical pfet,
 and a NAND2 and the SAE inverter drive SAE into the four sense amplifiers. SAE closes the sense
 amplifiers' isolation, fires them and ends the wordline. Each dout latch is a NAND SR latch on its
