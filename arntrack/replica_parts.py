@@ -18,8 +18,20 @@ RAMP_NS = 4.0
 CELL_COPIES = 8
 CELL_DROPS_V = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25)
 CELL_STEP_NS = 1.0
-CELL_FULL_NS = 1.5
 HOLD_OHMS = 100
+
+# On-cells' and off-cells' current from their wordline's rise, on a sub-bitline held at the supply:
+# one column at code 7, whose eight on-cells give the on-cell's turn-on, and OFF_COLUMNS columns at
+# code 0, whose seven off-cells each add the charge of their inner node. Each code-0 column's
+# on-cell differs from the code-7 mean by its own mismatch, so four columns halve that error.
+# An off-cell at ss_hot still draws 0.4 uA 4 ns after its wordline's rise, against a cell
+# current of 12 uA, so the table runs TURN_ON_NS from start, past the slowest stage's trip.
+# The columns held at half the supply give the inner node's capacitance from their settled charge,
+# which needs fewer columns than the waveform. Keys are the held level as a fraction of the supply.
+HOLD_LEVELS = {"f": (1.0, 4), "h": (0.5, 2)}
+FULL, HALF = HOLD_LEVELS
+TURN_ON_NS = 10.0
+TURN_ON_STEP_S = 10e-12
 
 # sub-bitline capacitance: a bench current drawn from an idle sub-bitline
 PROBE_CURRENT_A = 100e-6
@@ -70,17 +82,23 @@ def _end_ns(part):
     if part == "cells":
         return RAMP_NS + len(CELL_DROPS_V) * CELL_STEP_NS + 0.5
     if part == "wordline":
-        return START_NS + 2 * CELL_FULL_NS + 1.0
+        return START_NS + TURN_ON_NS + 1.0
     if part == "probes":
         return RAMP_NS + PROBE_NS + RAMP_TAIL_NS
     raise ValueError(f"no parts deck {part!r}")
 
 
-def _column(name, start, sae_load=False):
-    """One replica column at code 0 with its own precharge driver, so that every column's pre_b
-    has settled before its ramps; no part here lets its cells discharge their own sub-bitline."""
+def _held_columns(label):
+    """Names of the wordline deck's columns held at one level: pw at code 7, then po at code 0."""
+    return [f"pw{label}"] + [f"po{label}{index}" for index in range(HOLD_LEVELS[label][1])]
+
+
+def _column(name, start, sae_load=False, trim="lo lo lo"):
+    """One replica column, at code 0 unless its trim pins are given, with its own precharge
+    driver, so that every column's pre_b has settled before its ramps; no part here lets its cells
+    discharge their own sub-bitline."""
     lines = [f"xdpr{name} pre_b_n pre_b_{name} vdd 0 bench_driver",
-             f"x{name} {start} lo lo lo reset sae_{name} pre_b_{name} vdd vdd 0 replica_column"]
+             f"x{name} {start} {trim} reset sae_{name} pre_b_{name} vdd vdd 0 replica_column"]
     if sae_load:
         lines += [f"x{name}sa{index} vdd vdd sae_{name} q_{name}{index} qb_{name}{index} vdd 0 sense_amp"
                   for index in range(SENSE_AMPS_PER_SAE)]
@@ -114,7 +132,7 @@ def trip_copy_lines(schematic=ROOT / "cells" / "replica_column.spice"):
 
 
 def shared_lines():
-    """Reset, precharge and start drivers and a low level, which every parts deck carries."""
+    """Reset, precharge and start drivers and a low and a high level, which every parts deck carries."""
     start = stimulus.Waveform()
     start.set(START_NS, 1)
     pre_b = stimulus.Waveform()
@@ -124,6 +142,7 @@ def shared_lines():
 
     lines = ["", "* shared pins"]
     lines += stimulus.static_lines("lo", 0)
+    lines += stimulus.static_lines("hi", 1)
     lines += stimulus.driver_lines("reset", reset)
     lines += [f"v_start start_n 0 pwl({start.pwl()})", f"v_pre_b pre_b_n 0 pwl({pre_b.pwl()})",
               "xdst start_n start vdd 0 bench_driver", "xdpr pre_b_n pre_b vdd 0 bench_driver"]
@@ -150,10 +169,21 @@ def part_lines(vdd, part):
                         for index in range(TRIP_COPIES)]
 
     if part == "wordline":
-        # rbl1 held at the supply through a meter, so wlr1 rises into its cells' gates, nothing
-        # trips, and the on-cell's current shows how long it lags its wordline
-        lines = ["", "* start path to wlr1"] + _column("pw", "start")
-        return lines + [f"vhold pw_rbl1 0 {{vdd}}", f"rhold pw_rbl1 xpw.rbl1 {HOLD_OHMS}"]
+        # rbl1 held through a meter, so wlr1 rises into its cells' gates and nothing trips. At
+        # code 7 every cell is on, so the meter's current shows how the on-cells turn on behind
+        # their wordline. At code 0 the same meter also carries the charge that the seven
+        # off-cells draw into their inner nodes, which precharge left at 0 V. Held at the supply,
+        # this is the off-cells' draw in a read; held at half the supply, an off-cell's inner node
+        # charges to the sub-bitline's level, which gives its capacitance.
+        lines = []
+        for label, (level, columns) in HOLD_LEVELS.items():
+            lines += ["", f"* held at {level:g} x vdd: on-cells at code 7, then off-cells at code 0"]
+            for name in _held_columns(label):
+                trim = "hi hi hi" if name.startswith("pw") else "lo lo lo"
+                lines += _column(name, "start", trim=trim)
+                lines += [f"vhold{name} {name}_rbl1 0 {{{level:g} * vdd}}",
+                          f"rhold{name} {name}_rbl1 x{name}.rbl1 {HOLD_OHMS}"]
+        return lines
 
     if part == "cells":
         # the replica cell reading with wl and on at the supply, rbl stepped down
@@ -176,11 +206,7 @@ def part_lines(vdd, part):
             lines.append(f"iprobe{stage} xpc{stage}.rbl{stage} 0 {probe}")
             lines.append(f".ic v(xpc{stage}.rbl1)={vdd} v(xpc{stage}.rbl2)={vdd}")
 
-        # The same probe on a column at code 0 with its wordline up: the seven off-cells' floating
-        # inner nodes charge through their pass gates and give that charge back as rbl falls.
-        lines += _column("pcw", "start")
-        lines.append(f"iprobew xpcw.rbl1 0 {probe}")
-        return lines + [f".ic v(xpcw.rbl1)={vdd} v(xpcw.rbl2)={vdd}"]
+        return lines
     raise ValueError(f"no parts deck {part!r}")
 
 
@@ -191,11 +217,12 @@ def saved(part):
     elif part == "trip":
         nodes = ["triprbl"] + [f"tripout{index}" for index in range(TRIP_COPIES)]
     elif part == "wordline":
-        return ["v(start)", "v(xpw.wlr1)", "i(vhold)"]
+        return ["v(start)", f"v(xpw{FULL}.wlr1)"] + [f"i(vhold{name})" for label in HOLD_LEVELS
+                                                      for name in _held_columns(label)]
     elif part == "cells":
         return [f"i(vcell{index})" for index in range(CELL_COPIES)]
     else:
-        nodes = [f"xpc{stage}.rbl{stage}" for stage in (1, 2)] + ["xpcw.rbl1"]
+        nodes = [f"xpc{stage}.rbl{stage}" for stage in (1, 2)]
     return [f"v({node})" for node in nodes]
 
 
@@ -248,16 +275,29 @@ def figures(runs, vdd):
     half = vdd / 2
     settled = PRECHARGE_END_NS * 1e-9
 
-    # A stage's cells reach half their read current a lag after their wordline's 50 % point, so its
-    # fall starts then. The hold source delivers the cell's current, so its own current is negative.
+    # Each hold source delivers its cells' current, so its own current is negative. The turn-on
+    # table runs from start to the deck's end, in time from the wordline's 50 % point: an on-cell's
+    # current is the code-7 meter's over eight, and an off-cell's is what each code-0 meter carries
+    # beyond its one on-cell, over seven. Both include the wordline's coupling into rbl.
     t_start = measure.crossing(*wave("start"), half, "rise", after=settled)
-    t_wordline = measure.crossing(*wave("xpw.wlr1"), half, "rise", after=t_start)
-    time, held = lookup("i(vhold)")
-    drawn = -held
-    full = measure.value_at(time, drawn, t_wordline + CELL_FULL_NS * 1e-9)
-    if full <= 0:
-        raise measure.MeasureError("the on-cell draws no current from the held sub-bitline")
-    cell_lag = measure.crossing(time, drawn, full / 2, "rise", after=t_wordline) - t_wordline
+    t_wordline = measure.crossing(*wave(f"xpw{FULL}.wlr1"), half, "rise", after=t_start)
+    grid = np.arange(t_start, lookup(f"i(vholdpw{FULL})")[0][-1], TURN_ON_STEP_S)
+
+    def per_cell(label):
+        """On-cell and off-cell currents on the columns held at one level, on the grid."""
+        on = -np.interp(grid, *lookup(f"i(vholdpw{label})")) / CELLS
+        columns = _held_columns(label)[1:]
+        code0 = np.mean([-np.interp(grid, *lookup(f"i(vhold{name})")) for name in columns], axis=0)
+        return on, (code0 - on) / (CELLS - 1)
+
+    on, off = per_cell(FULL)
+    if on[-1] <= 0:
+        raise measure.MeasureError("the on-cells draw no current from the held sub-bitline")
+    # at half the supply each off-cell's inner node ends at the sub-bitline's level
+    _, off_half = per_cell(HALF)
+    inner = float(np.trapezoid(off_half, grid)) / (vdd / 2)
+    if inner <= 0:
+        raise measure.MeasureError("an off-cell's inner node takes no charge at half the supply")
 
     # each meter carries its cell's read current from rbl into the cell
     levels, means, sigmas = [], [], []
@@ -310,20 +350,11 @@ def figures(runs, vdd):
         begin, end = probe_fall(*wave(f"xpc{stage}.rbl{stage}"), trips[stage])
         capacitance[stage] = PROBE_CURRENT_A * (end - begin) / (trips[stage] - PROBE_START_V)
 
-    # with the wordline up, the on-cell's current, from the cell deck at rbl's level, adds to the probe's
-    time, rbl = wave("xpcw.rbl1")
-    begin, end = probe_fall(time, rbl, trips[1])
-    inside = (time > begin) & (time < end)
-    window = np.concatenate(([begin], time[inside], [end]))
-    drops = vdd - np.interp(window, time, rbl)
-    cell = np.interp(drops, levels, means)
-    probe = PROBE_CURRENT_A * np.clip((window - RAMP_NS * 1e-9) / PROBE_EDGE_S, 0, 1)
-    charge = float(np.trapezoid(probe + cell, window))
-    off_cell = (charge / (trips[1] - PROBE_START_V) - capacitance[1]) / (CELLS - 1)
-
     return {
         "wordline": t_wordline - t_start,
-        "cell_lag": cell_lag,
+        "vdd": vdd,
+        "turn_on": {"time": (grid - t_wordline).tolist(), "on": on.tolist(), "off": off.tolist()},
+        "c_inner": inner,
         "cell_drops": levels,
         "cell_currents": means,
         "cell_sigmas": sigmas,
@@ -331,5 +362,4 @@ def figures(runs, vdd):
         "trip_sigma": measure.sigma(trip_levels),
         "handover": handovers,
         "c_rbl": capacitance,
-        "c_off_cell": off_cell,
     }

@@ -51,7 +51,6 @@ def read_lines():
     edge, and the data column's dout latch."""
     code = SHARE_CODE
     lines = ["", "* data column on a replica at the share code"]
-    lines += stimulus.static_lines("hi", 1)
     lines += [f"xshare start_read {' '.join('hi' if (code >> bit) & 1 else 'lo' for bit in range(3))} reset"
               " sae_share pre_b vdd vdd 0 replica_column",
               ".ic v(xshare.rbl1)={vdd} v(xshare.rbl2)={vdd}"]
@@ -66,7 +65,6 @@ def read_lines():
 def bitline_lines():
     """An idle data column for C_BL, and bitcell copies for the read current."""
     lines = ["", "* idle data column for C_BL"]
-    lines += stimulus.static_lines("hi", 1)
     lines += data_column()
     lines.append("xidle lo hi reset lo lo hi vdd 0 trim_data_column")
     lines.append(".ic v(xidle.bl)={vdd} v(xidle.blb)={vdd}")

@@ -9,6 +9,8 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 from arntrack import measure, replica_bench, replica_parts, search_bench, stimulus
 from arntrack.column_decks import (BENCH_CELLS, KLU, PRECHARGE_END_NS, RESET_END_NS, ROWS, SENSE_AMPS_PER_SAE, START_NS,
                                    WORD_BITS, clear_of_grid, data_column, simulate)
@@ -180,7 +182,9 @@ def agreement(header, netlist, folder, vdd, parts=None):
     result["model_trip_mv"] = 1e3 * parts["trip"][1]
     result["model_trip_sigma_mv"] = 1e3 * parts["trip_sigma"]
     result["model_rbl_ff"] = 1e15 * parts["c_rbl"][1]
-    result["model_off_cell_ff"] = 1e15 * parts["c_off_cell"]
+    result["model_inner_ff"] = 1e15 * parts["c_inner"]
+    turn_on = parts["turn_on"]
+    result["model_off_charge_fc"] = 1e15 * float(np.trapezoid(turn_on["off"], turn_on["time"]))
     result["model_cell_ua"] = 1e6 * parts["cell_currents"][0]
     return result
 

@@ -2,11 +2,12 @@
 import math
 
 import numpy as np
-from scipy.integrate import quad
+from scipy.integrate import solve_ivp
 
 STAGES = 2
 CELLS = 8
 SLOWEST_FRACTION = 0.5
+LONGEST_FALL_S = 100e-9
 
 
 def _check_table(drops, currents):
@@ -21,24 +22,73 @@ def _check_table(drops, currents):
     return drops, currents
 
 
-def cell_current(drop_v, drops, currents):
-    """Read current of one replica cell with its sub-bitline drop_v below the supply."""
-    drops, currents = _check_table(drops, currents)
-    if not 0 <= drop_v <= drops[-1]:
-        raise ValueError(f"a drop of {drop_v:.3f} V is outside the measured levels")
-    return float(np.interp(drop_v, drops, currents))
+def _check_turn_on(turn_on):
+    time = np.asarray(turn_on["time"], dtype=float)
+    on = np.asarray(turn_on["on"], dtype=float)
+    off = np.asarray(turn_on["off"], dtype=float)
+    if time.ndim != 1 or time.size < 2 or on.shape != time.shape or off.shape != time.shape:
+        raise ValueError("the turn-on table needs a current of each kind at two times or more")
+    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(on)) or not np.all(np.isfinite(off)):
+        raise ValueError("the turn-on table's times must rise and its currents be finite")
+    if on[-1] <= 0:
+        raise ValueError("the on-cells draw no current at the end of the turn-on table")
+    return time, on, off
 
 
-def fall_time(on_cells, c_rbl_f, trip_v, drops, currents):
-    """Time for n cells to pull a sub-bitline of C_RBL from the supply down by the trip drop:
-    the integral of C_RBL dV / (n I_cell(V))."""
-    if on_cells < 1 or c_rbl_f <= 0 or trip_v <= 0:
-        raise ValueError("n, C_RBL and the trip drop must be positive")
-    drops, currents = _check_table(drops, currents)
-    if trip_v > drops[-1]:
-        raise ValueError(f"the trip drop {trip_v:.3f} V is beyond the measured cell current")
-    value, _ = quad(lambda drop: c_rbl_f / (on_cells * np.interp(drop, drops, currents)), 0.0, trip_v)
-    return value
+def stage_fall(on_cells, parts, stage, current_scale=1.0):
+    """Fall of a stage's sub-bitline from its wordline's 50 % point to the trip drop, and its slope
+    there. The drop dV and the charge Q that each off-cell has drawn into its inner node follow
+
+        C_RBL d(dV)/dt = n i_on(t) I_cell(dV) / I_cell(0) + (8 - n) dQ/dt
+        dQ/dt = i_off(t)                 while Q / C_q < VDD - dV
+        Q = C_q (VDD - dV)               once the sub-bitline has fallen to the inner node
+
+    with i_on(t) an on-cell's current and i_off(t) an off-cell's charge current, both on a
+    sub-bitline held at the supply, from their wordline's rise, and C_q the off-cell inner node's
+    capacitance. Precharge leaves each inner node at 0 V, so an off-cell first draws charge from
+    the sub-bitline; once the sub-bitline falls below it, the node follows and gives charge back,
+    and the stage sees C_RBL + (8 - n) C_q. The on-cells' current is scaled by the cell current's
+    fall with dV (the cell deck's levels) and by current_scale. After the turn-on table ends,
+    i_on stays at its last value and i_off is 0. Returns (time from the wordline's 50 % point,
+    slope in V/s)."""
+    c_rbl = parts["c_rbl"][stage]
+    trip = parts["trip"][stage]
+    vdd = parts["vdd"]
+    c_inner = parts["c_inner"]
+    drops, currents = _check_table(parts["cell_drops"], parts["cell_currents"])
+    if not 0 < trip <= drops[-1]:
+        raise ValueError(f"the trip drop {trip:.3f} V is outside the measured cell current")
+    time, on, off = _check_turn_on(parts["turn_on"])
+    if not 1 <= on_cells <= CELLS or c_rbl <= 0 or c_inner <= 0 or trip >= vdd:
+        raise ValueError("n must be 1 to 8, C_RBL and C_q positive and the trip drop below the supply")
+    off_cells = CELLS - on_cells
+
+    def rates(t, state):
+        drop, charge = state
+        shape = np.interp(drop, drops, currents) / currents[0]
+        draw = on_cells * current_scale * np.interp(t, time, on) * shape
+        if charge < c_inner * (vdd - drop):
+            inner = np.interp(t, time, off, right=0.0)
+            return [(draw + off_cells * inner) / c_rbl, inner]
+        fall = draw / (c_rbl + off_cells * c_inner)
+        return [fall, -c_inner * fall]
+
+    def tripped(t, state):
+        return state[0] - trip
+    tripped.terminal = True
+    tripped.direction = 1
+
+    # through the table in steps no longer than two of its points, then freely
+    state, start = [0.0, 0.0], float(time[0])
+    for end, step in ((float(time[-1]), 2 * float(np.min(np.diff(time)))), (float(time[-1]) + LONGEST_FALL_S, np.inf)):
+        span = solve_ivp(rates, (start, end), state, events=tripped, max_step=step, rtol=1e-8, atol=[1e-9, 1e-22])
+        if not span.success:
+            raise ValueError(f"the fall did not integrate: {span.message}")
+        if span.t_events[0].size:
+            t_trip = float(span.t_events[0][0])
+            return t_trip, rates(t_trip, span.y_events[0][0])[0]
+        state, start = span.y[:, -1], end
+    raise ValueError(f"stage {stage} does not trip within {LONGEST_FALL_S * 1e9:.0f} ns")
 
 
 def handover_delay(slope_v_per_s, table):
@@ -55,25 +105,15 @@ def handover_delay(slope_v_per_s, table):
     return float(np.interp(math.log(slope_v_per_s), np.log(slopes), delays))
 
 
-def sub_bitline_capacitance(on_cells, parts, stage):
-    """C_RBL with the wordline up: the idle sub-bitline's own, plus what each off-cell gives back
-    from its floating inner node as rbl falls."""
-    return parts["c_rbl"][stage] + (CELLS - on_cells) * parts["c_off_cell"]
-
-
 def stage_slope(on_cells, parts, stage, current_scale=1.0):
-    """Slope of a stage's sub-bitline at its trip drop, S_n = n I_cell(dV_trip) / C_RBL, in V/s."""
-    current = current_scale * cell_current(parts["trip"][stage], parts["cell_drops"], parts["cell_currents"])
-    return on_cells * current / sub_bitline_capacitance(on_cells, parts, stage)
+    """Slope of a stage's sub-bitline at its trip drop, in V/s."""
+    return stage_fall(on_cells, parts, stage, current_scale)[1]
 
 
 def stage_time(on_cells, parts, stage, current_scale=1.0):
-    """Fall to the trip drop and handover of one stage, with every cell current scaled. The fall
-    starts when the cells reach half their current, a lag after their wordline's 50 % point."""
-    c_rbl = sub_bitline_capacitance(on_cells, parts, stage)
-    currents = [current * current_scale for current in parts["cell_currents"]]
-    fall = parts["cell_lag"] + fall_time(on_cells, c_rbl, parts["trip"][stage], parts["cell_drops"], currents)
-    slope = stage_slope(on_cells, parts, stage, current_scale)
+    """Fall from the stage's wordline 50 % point to the trip drop, and the handover at the slope
+    there, with the on-cells' current scaled."""
+    fall, slope = stage_fall(on_cells, parts, stage, current_scale)
     return fall, handover_delay(slope, parts["handover"][stage])
 
 

@@ -842,8 +842,9 @@ def write_datasheet(data, run_name, replica_folder):
         "Read access runs from clk at 50 % to dout at 50 % on the word at address 63 (row 15, mux position 3, "
         "the far end of the decoder and wordline), worst over the four bits of three reads in which every "
         "dout bit flips, the first of them the first read after the wake at the start of the testbench. "
-        "That read is the slowest, because the replica column's off-cells carry their inner nodes' "
-        "levels from one read to the next and a wake leaves them high. The read splits at the replica into clock to start, T_SAE and SAE to dout, each "
+        "Every cell select of the replica column is high in precharge, which clears the off-cells' inner "
+        "nodes before each read, so that first read takes as long as a later one. "
+        "The read splits at the replica into clock to start, T_SAE and SAE to dout, each "
         "the worst over the measured reads, so their sum differs slightly from the access figure. "
         "The checkerboard is the pattern testbench, which writes and reads a checkerboard and its inverse on "
         "16 words that cover every row and mux position.")

@@ -20,32 +20,30 @@ def fall(start, slope):
     return VDD - slope * np.clip(TIME - start, 0, None)
 
 
-def loaded_fall(c_effective):
-    """rbl of the code-0 column with its wordline up: the probe and the on-cell, whose current
-    follows the cell meters' mean (20.35 uA, less 1 uA for each 0.25 V of drop), into C."""
-    rbl = np.full_like(TIME, VDD)
-    start = parts.RAMP_NS * 1e-9
-    for index in range(1, TIME.size):
-        t = TIME[index - 1]
-        if t < start:
-            continue
-        probe = parts.PROBE_CURRENT_A * min((t - start) / parts.PROBE_EDGE_S, 1.0)
-        drop = VDD - rbl[index - 1]
-        cell = 20.35e-6 - 1e-6 * drop / 0.25
-        rbl[index] = rbl[index - 1] - (probe + cell) * (TIME[index] - t) / c_effective
-    return rbl
+def held_currents(data, lag, c_inner=5e-15):
+    """Meters of the wordline deck: on-cells of 20 uA that switch on the lag after the wordline's
+    50 % point, and off-cells whose inner nodes draw 5 uA decaying over 0.5 ns (2.5 fC each) on a
+    sub-bitline held at the supply, and C_q x VDD/2 at half the supply. The code-0 columns'
+    on-cells are off the mean by +-0.1 uA, +-0.2 uA in pairs, which cancel over the columns."""
+    wordline_half = 3.75e-9
+    after = np.clip(TIME - wordline_half, 0, None)
+    on = 20e-6 * np.clip((TIME - (wordline_half + lag - 0.1e-9)) / 0.2e-9, 0, 1)
+    for label, (level, columns) in parts.HOLD_LEVELS.items():
+        charge = 2.5e-15 if level == 1.0 else c_inner * level * VDD
+        off = np.where(TIME >= wordline_half, charge / 0.5e-9 * np.exp(-after / 0.5e-9), 0.0)
+        data[f"i(vholdpw{label})"] = -parts.CELLS * on
+        for index in range(columns):
+            offset = 0.1e-6 * (index // 2 + 1) * (-1) ** index
+            data[f"i(vholdpo{label}{index})"] = -(on * (1 + offset / 20e-6) + (parts.CELLS - 1) * off)
 
 
-def waves(c_rbl=100e-15, lag=0.25e-9, trip_offsets=None, delays=DELAYS, off_cell=2e-15):
-    """A parts run with known answers: wordline 0.4 ns, the cell lag, the trip drop, each
-    handover's delay and C_RBL."""
+def waves(c_rbl=100e-15, lag=0.25e-9, trip_offsets=None, delays=DELAYS, c_inner=5e-15):
+    """A parts run with known answers: wordline 0.4 ns, the cells' turn-on, the trip drop, each
+    handover's delay, C_RBL and the off-cells' inner node."""
     data = {"time": TIME}
     data["v(start)"] = step(3.3e-9)
-    data["v(xpw.wlr1)"] = step(3.7e-9)
-    # cell current ramps to 20 uA, crossing half at wlr1's 50 % point plus the lag
-    wordline_half = 3.75e-9
-    current = 20e-6 * np.clip((TIME - (wordline_half + lag - 0.1e-9)) / 0.2e-9, 0, 1)
-    data["i(vhold)"] = -current
+    data[f"v(xpw{parts.FULL}.wlr1)"] = step(3.7e-9)
+    held_currents(data, lag, c_inner)
 
     # cell meters: copy k draws 20 uA + k x 0.1 uA, less 1 uA for each step of rbl
     steps = np.floor(np.clip(TIME - parts.RAMP_NS * 1e-9, 0, None) / (parts.CELL_STEP_NS * 1e-9))
@@ -70,7 +68,6 @@ def waves(c_rbl=100e-15, lag=0.25e-9, trip_offsets=None, delays=DELAYS, off_cell
 
     for stage in (1, 2):
         data[f"v(xpc{stage}.rbl{stage})"] = fall(ramp_start, parts.PROBE_CURRENT_A / c_rbl)
-    data["v(xpcw.rbl1)"] = loaded_fall(c_rbl + (parts.CELLS - 1) * off_cell)
     return data
 
 
@@ -78,12 +75,19 @@ def test_known_parts_come_back():
     offsets = [0.01 * (index % 2) for index in range(parts.TRIP_COPIES)]
     figures = parts.figures(waves(trip_offsets=offsets), VDD)
     assert figures["wordline"] == pytest.approx(0.4e-9, abs=2e-12)
-    assert figures["cell_lag"] == pytest.approx(0.25e-9, abs=2e-12)
+    # the table runs in time from the wordline's 50 % point
+    turn_on = figures["turn_on"]
+    time = np.array(turn_on["time"])
+    assert time[0] == pytest.approx(3.3e-9 + 0.05e-9 - 3.75e-9, abs=1e-11)
+    assert np.interp(0.25e-9, time, turn_on["on"]) == pytest.approx(10e-6, rel=0.01)
+    assert turn_on["on"][-1] == pytest.approx(20e-6, rel=1e-6)
+    assert float(np.trapezoid(turn_on["off"], time)) == pytest.approx(2.5e-15, rel=0.01)
+    assert figures["c_inner"] == pytest.approx(5e-15, rel=0.01)
+    assert figures["vdd"] == VDD
     assert figures["trip"][1] == pytest.approx(TRIP, abs=1e-3)
     assert figures["trip"][2] == pytest.approx(TRIP, abs=1e-3)
     assert figures["trip_sigma"] == pytest.approx(np.std(offsets, ddof=1), rel=0.05)
     assert figures["c_rbl"][1] == pytest.approx(100e-15, rel=0.01)
-    assert figures["c_off_cell"] == pytest.approx(2e-15, rel=0.1)
     for stage in (1, 2):
         rows = figures["handover"][stage]
         assert [row[0] for row in rows] == pytest.approx([s * 1e9 for s in parts.RAMP_SLOPES], rel=0.01)
@@ -95,9 +99,9 @@ def test_known_parts_come_back():
 
 
 def test_twice_the_capacitance_falls_half_as_fast():
-    figures = parts.figures(waves(c_rbl=200e-15, off_cell=4e-15), VDD)
+    figures = parts.figures(waves(c_rbl=200e-15, c_inner=10e-15), VDD)
     assert figures["c_rbl"][2] == pytest.approx(200e-15, rel=0.01)
-    assert figures["c_off_cell"] == pytest.approx(4e-15, rel=0.1)
+    assert figures["c_inner"] == pytest.approx(10e-15, rel=0.01)
 
 
 def test_trip_outside_the_ramp_range_raises():
@@ -110,13 +114,19 @@ def test_trip_outside_the_ramp_range_raises():
 
 def test_missing_or_dead_vectors_raise():
     broken = waves()
-    del broken["v(xpw.wlr1)"]
+    del broken[f"v(xpw{parts.FULL}.wlr1)"]
     with pytest.raises(MeasureError):
         parts.figures(broken, VDD)
     dead = waves()
-    dead["i(vhold)"] = np.zeros_like(TIME)
+    dead[f"i(vholdpw{parts.FULL})"] = np.zeros_like(TIME)
     with pytest.raises(MeasureError):
         parts.figures(dead, VDD)
+    # inner nodes that take no charge at half the supply
+    empty = waves()
+    for name in parts._held_columns(parts.HALF):
+        empty[f"i(vhold{name})"] = np.zeros_like(TIME)
+    with pytest.raises(MeasureError):
+        parts.figures(empty, VDD)
 
 
 def test_trip_copy_keeps_the_replica_devices(tmp_path):

@@ -6,28 +6,44 @@ The model predicts the mean and spread of T_SAE, the time from the replica's sta
 
 A read starts the replica through the same column select and local wordline driver as a data word. Stage 1's wordline wlr1 rises, the n on-cells of stage 1 pull the sub-bitline rbl1 down, and when rbl1 has fallen by the stage's trip drop the handover (the dynamic pfet tripping gate, the NAND and the wordline buffer) raises wlr2. Stage 2 repeats this on rbl2, and its handover drives SAE. So T_SAE is a sum of five parts:
 
-T_SAE(n) = t_wl + sum over the two stages of [ t_lag + t_fall(n) + t_h(S_n) ]
+T_SAE(n) = t_wl + sum over the two stages of [ t_fall(n) + t_h(S_n) ]
 
 | part | meaning | block deck that measures it |
 |---|---|---|
-| t_wl | start 50 % to wlr1 50 % | a replica column whose rbl1 is held at the supply through 100 ohm, so nothing trips |
-| t_lag | wordline 50 % to the cells' current at half its full value | the same column, from the current in its hold resistor |
-| t_fall(n) | rbl from the supply down by the trip drop | integral below, from the cell and capacitance decks, with the off-cells' charge |
+| t_wl | start 50 % to wlr1 50 % | a replica column at code 7 whose rbl1 is held at the supply through 100 ohm, so nothing trips |
+| i_on(t) | an on-cell's current from its wordline's rise | the same column's hold current over eight |
+| i_off(t) | the current that an off-cell draws into its inner node q from its wordline's rise | four columns at code 0 held the same way: what each hold carries beyond its one on-cell, over seven, averaged over the four |
+| C_q | the capacitance of an off-cell's q | two columns at code 0 held at half the supply: the charge that each off-cell draws, over that level |
+| t_fall(n) | wordline 50 % to rbl's crossing of the trip drop | the fall below, from the turn-on table, the cell deck and the capacitance probe |
 | t_h(S) | rbl's crossing of the trip drop to the next wordline's (or SAE's) 50 % | a replica column whose rbl1 and rbl2 are driven through 1 kohm by ramps of five slopes (0.085 to 6 V/ns) |
 
-The fall is the sub-bitline's charge drawn off by n cells whose current depends on how far rbl has fallen:
+A cell's select gates its pull-down, so at code n - 1 a stage has n on-cells and 8 - n off-cells, and every select is high in precharge, which clears every cell's q to 0 V before each read (design note: Replica, off-cell history). In a read an off-cell's pass gate opens with the wordline, so its q first draws charge from rbl. Once rbl has fallen to q, q follows rbl down and gives charge back. The fall is the charge balance of the sub-bitline, with dV its drop below the supply and Q the charge in each off-cell's q:
 
-t_fall(n) = integral from 0 to dV_trip of C_RBL dV / (n I_cell(V))
+C_RBL d(dV)/dt = n i_on(t) I_cell(dV) / I_cell(0) + (8 - n) dQ/dt
 
-I_cell(V) is the mean read current of eight replica cell copies with their wordline and select at the supply, metered while rbl is stepped down by 0 to 1.25 V in steps of 0.25 V. C_RBL is taken from an idle column whose sub-bitline is pulled by a 100 uA bench current, as the charge drawn over the time rbl takes to fall from 20 mV below the supply to the trip drop, so the tripping gate's own Miller charge near its trip is inside it. C_off comes from the same probe on a column at code 0 with its wordline up, where the on-cell's current (from the cell deck, at rbl's level) adds to the probe's. The handover is slower on a slow input, because the tripping gate's output rises only as fast as the pfet turns on, so t_h is read off the ramp deck at the slope that the cells give at the trip drop, S_n = n I_cell(dV_trip) / C_RBL, by interpolation in log slope. Down to half the slowest ramp's slope the handover is taken as switching at the trip level, with the slowest ramp's delay, since that ramp defines the trip level (n = 1 at ss_hot, with the off-cells' charge, falls at 0.086 V/ns).
+dQ/dt = i_off(t) while Q / C_q < VDD - dV, and Q = C_q (VDD - dV) once rbl has fallen to q
+
+t_fall(n) is the time, from the wordline's 50 % point, at which dV reaches the trip drop. `model.tsae.stage_fall` integrates it with scipy's solve_ivp, in steps no longer than two points of the turn-on table (20 ps), and past the table's end i_on keeps its last value and i_off is 0. Both stages use the same table, which is measured on stage 1.
+
+i_on(t) and i_off(t) form the turn-on table, on a 10 ps grid from start's 50 % point to the deck's end 11 ns later. Both include the wordline's coupling into rbl through the pass gates, which first pushes charge into rbl before the cells conduct. I_cell(V) is the mean read current of eight replica cell copies with their wordline and select at the supply, metered while rbl is stepped down by 0 to 1.25 V in steps of 0.25 V, and it scales i_on as rbl falls. i_off is taken on a sub-bitline held at the supply, so it overstates what an off-cell draws as rbl comes down toward q. C_q is the charge that an off-cell's q takes from a sub-bitline held at half the supply, over that level. Its pass gate is near its threshold there, so q is still a little short of the level at the deck's end, and C_q reads low by a few percent. C_RBL is taken from an idle column whose sub-bitline is pulled by a 100 uA bench current, as the charge drawn over the time rbl takes to fall from 20 mV below the supply to the trip drop, so the tripping gate's own Miller charge near its trip is inside it.
+
+The handover is slower on a slow input, because the tripping gate's output rises only as fast as the pfet turns on. So t_h is read off the ramp deck at the slope S_n of the fall at the trip drop (the right-hand side of the first equation, divided by C_RBL, or by C_RBL + (8 - n) C_q while q follows rbl), by interpolation in log slope. Down to half the slowest ramp's slope, the handover is taken as switching at the trip level, with the slowest ramp's delay, since that ramp defines the trip level.
 
 Each part runs in a deck of its own (`replica_parts.PARTS`), since a deck's time steps follow every event in it and the parts' events fall at different times. The five handover columns therefore draw the same mismatch, so the delay against slope comes from one column, as the trip level does.
 
-The off-cells of a stage matter too. Their pass gates open with the wordline, so their floating inner nodes charge from rbl and give that charge back as rbl falls, which slows the slow codes (seven off-cells at code 0, none at code 7). The model takes them as a capacitance per off-cell, C_off, so a stage with n on-cells sees C_RBL + (8 - n) C_off. Every parts deck, like the replica and trim benches, reads once from its uic start, so its off-cells start with q where the start left it, as in a first read after wake. A steady read in the macro starts with q lower, left there by the last read, and is faster (design note: Replica off-cell history), so the model and the benches describe the first read after wake.
-
 The trip drop dV_trip is the handover's transfer point, the drop at which the stage output switches on the slowest ramp (0.085 V/ns). The tripping gate's output is a dynamic node with no DC level, so a slow ramp takes the place of a DC sweep. Any fixed level would do, since t_h is measured from the same level.
 
-For example, at tt with the extracted column (sample 1 of the fresh-clone CI run of commit 992a041, parts deck run in a scratch folder, 2026-12-24) the decks gave t_wl = 0.43 ns, t_lag = 0.18 ns, dV_trip = 0.72 V, C_RBL = 101 fF and I_cell = 25.2 uA at no drop. At code 6 (n = 7) each fall took 0.60 ns with the lag and each handover 0.35 ns, and the model's T_SAE came to 2.33 ns against 2.46 ns for the transistors in that run's replica bench (-5.3 %). Over the eight codes at tt, ss_hot and ff_cold the model was 4.9 to 6.8 % fast. That bias is close to constant over codes and corners, and its cause has not been isolated.
+For example, at tt the decks gave t_wl = 0.53 ns, dV_trip = 0.75 V, C_RBL = 102 fF, I_cell = 25.2 uA at no drop, C_q = 6.6 fF, and 8.5 fC drawn by each off-cell over the table on a held sub-bitline. At code 6 (n = 7) stage 1 fell to its trip in 0.65 ns from its wordline's 50 % point and handed over in 0.35 ns, and the model's T_SAE came to 2.50 ns against 2.42 ns for the transistors (+3.5 %). The table gives the model's T_SAE in ns at each code, with its error against the replica bench's transistors in brackets. The parts decks were run in a scratch folder with the header and netlists of a `signoff sim signoff/arntrack.toml replica --corner C` run of the same column, whose T_SAE they are compared with, without mismatch, on 2026-12-25.
+
+| corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.513 (-5.9 %) | 3.612 (-1.9 %) | 3.179 (-0.0 %) | 2.916 (+1.2 %) | 2.737 (+2.2 %) | 2.607 (+2.9 %) | 2.504 (+3.5 %) | 2.421 (+3.9 %) |
+| ss_hot | 7.531 (-8.3 %) | 6.165 (-3.4 %) | 5.431 (-1.3 %) | 5.001 (+0.6 %) | 4.663 (+1.3 %) | 4.413 (+1.8 %) | 4.218 (+2.3 %) | 4.059 (+2.6 %) |
+| ss_cold | 10.445 (-2.2 %) | 6.861 (-0.4 %) | 5.517 (+0.6 %) | 4.834 (+1.9 %) | 4.377 (+2.3 %) | 4.050 (+2.4 %) | 3.823 (+2.9 %) | 3.659 (+3.5 %) |
+| ff_cold | 2.408 (-4.2 %) | 2.033 (-0.5 %) | 1.848 (+1.8 %) | 1.730 (+3.0 %) | 1.645 (+3.8 %) | 1.579 (+4.1 %) | 1.526 (+4.3 %) | 1.483 (+4.3 %) |
+| sf_cold | 7.709 (-2.9 %) | 5.156 (-0.6 %) | 4.243 (+1.3 %) | 3.734 (+1.9 %) | 3.417 (+2.5 %) | 3.197 (+2.9 %) | 3.039 (+3.3 %) | 2.924 (+3.9 %) |
+
+The model is slow by 2.3 to 4.3 % at code 6 and 7 and fast at code 0, by 8.3 % at ss_hot. At ss_hot and tt the trip level lies above the level that q reaches, so the off-cells draw through the whole fall, and i_off, taken on a held sub-bitline, overstates that draw as rbl comes down. The model is sensitive to C_q at the cold corners, where rbl falls below q before the trip: at ss_cold, half of C_q makes code 0 14.7 % slow and one and a half times C_q makes it 10.3 % fast (the same parts, C_q scaled by hand). The slow bias at the fast codes has not been traced.
 
 ## Spread of T_SAE
 

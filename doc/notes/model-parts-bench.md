@@ -21,3 +21,7 @@ In the first trim bench runs with the model (`signoff sim signoff/arntrack.toml 
 ## Trip levels from 0.4 to 1.0 V
 
 The trip drop spans more than the first ramps allowed for. Stage 1 trips at 1.00 V at ss_cold and sf_cold (the cold pfet's threshold), which first overran the 1.0 V limit of the ramps and of the cell current, and stage 2 at about 0.40 V on the ff process at 125 C, which met the lower limit set by the ramps' quick first drop of 0.3 V. The ramps and the cell current now reach 1.25 V, and the quick first drop is 0.15 V, so trips from 0.25 to 1.25 V are read. With the off-cells' charge the slowest code at ss_hot falls at 0.086 V/ns, just under the slowest ramp, so the model takes the handover as switching at the trip level down to half that ramp's slope.
+
+## Off-cells as a charge, and no separate lag
+
+Once precharge cleared every off-cell's inner node (design note: Replica, off-cell history), the off-cells drew charge at the start of each fall, the capacitance probe's C_off turned negative and the code-0 column that metered the cells' lag also metered the off-cells' draw, so the model missed model_agreement by 57 % at ss_hot. The wordline deck now holds columns at code 7 and at code 0, at the supply and at half of it, and gives a turn-on table of an on-cell's and an off-cell's current from the wordline's rise, and the capacitance of an off-cell's inner node (doc/model.md, Mean T_SAE). The fall integrates the sub-bitline's charge balance over that table, so the lag, the wordline's coupling into the sub-bitline and the off-cells' draw all come from the same held columns. The old 4.9 to 6.8 % fast bias went with the lag: the model is now 2.3 to 4.3 % slow at codes 6 and 7 and up to 8.3 % fast at code 0 (ss_hot). The wordline deck grew from one column to ten and takes about 25 s of the trim bench's 160 s a run with mismatch.

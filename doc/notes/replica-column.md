@@ -20,7 +20,7 @@ The replica cell has gained a port: `replica_cell rbl wl on vdd vss`. Its pull-d
 
 ## Operation
 
-Each sub-bitline ties both bitlines of its eight replica cells together, so it carries sixteen pass-gate drains like a data bitline, plus the array's 6 x 6 um bitline MIM, its drawn wire, a 1 um precharge pfet and the 6/0.15 gate of its tripping pfet. A static thermometer decode gives on1 to on7 from trim. Cell 0 of each stage is always on, and cell k is on when trim is k or more. An off-cell's q floats, so it takes a little charge from the sub-bitline while the wordline is high and gives it back as the sub-bitline falls.
+Each sub-bitline ties both bitlines of its eight replica cells together, so it carries sixteen pass-gate drains like a data bitline, plus the array's 6 x 6 um bitline MIM, its drawn wire, a 1 um precharge pfet and the 6/0.15 gate of its tripping pfet. A static thermometer decode gives on1 to on7 from trim. Cell 0 of each stage is always on, and cell k is on when trim is k or more. Every select is also high in precharge (onK = NAND2(offK, pre_b)), so each cell's pull-down clears its q before every read. In a read an off-cell's q floats, so it draws charge from the sub-bitline while the wordline is high, and gives some back once the sub-bitline falls below it (design note: Replica, off-cell history).
 
 The tripping gate is a dynamic pfet stage. In precharge, pre (the complement of pre_b) turns off an 8 um series pfet and a 0.42 um nfet clears x. Through a read x floats low, and nothing opposes the pfet, so x starts to rise as soon as the sub-bitline is |Vtp| below vddp. A keeper would hold the trip point down near the bottom of the swing (see replica-trip-keeper.md). Stage 1's NAND3 takes x1, pre_b and resetb, so wlr2 falls as soon as pre_b falls or reset rises, without waiting for x1 to clear. Stage 2's gate is a NAND2 of x2 and resetb. It waits for pre to clear x2, about 0.1 ns longer, and in return one series nfet less sits in the SAE path.
 

@@ -1,6 +1,6 @@
 # Replica: off-cell history
 
-A replica cell's pull-down takes its row's select as gate, so at trim code n the cells of rows n+1 to 7 are off-cells. Their pass gates still open with the wordline, because the wordline has to carry the same gates at every code. An off-cell's inner node q floats at all times, and the pass gate joins it to the sub-bitline for the whole read, so the first read after wake fires SAE later than a steady read. A fix that clears q before every read was built and measured on a copy of the project. It removes the history, but the T_SAE model's off-cell term does not hold with it, so it is not in the product yet, and the row stands in `signoff/pending`.
+A replica cell's pull-down takes its row's select as gate, so at trim code n the cells of rows n+1 to 7 are off-cells. Their pass gates still open with the wordline, because the wordline has to carry the same gates at every code. An off-cell's inner node q used to float at all times, and the pass gate joins it to the sub-bitline for the whole read, so the first read after wake fired SAE later than a steady read. Every select is now also high in precharge, which clears q before every read. The T_SAE model takes the off-cells as a charge that each draws into its q, which holds with the clear.
 
 ## Cause
 
@@ -29,9 +29,9 @@ vddp, rbl1 and rbl2 were at 1.620 V and x1 and x2 at 0 V before every read. The 
 
 Only q moves the first read, and holding it at its steady level leaves 2 ps against the steady read.
 
-## Fix on a copy
+## Fix
 
-Each select was made onK = NAND2(offK, pre_b) in place of the inverter on offK (cells/replica_column.spice). In precharge every select is high, so the pull-down of every cell clears q, and the pass gate is shut. In a read the select is the thermometer code as before. The gate adds one nfet and one pfet per row, all minimum size, and nothing else in the cell changes. The NAND never has pull-up and pull-down on together. An off-cell's pull-down conducts in precharge, while its pass gate is shut, and during the first part of the wordline's rise, so it never holds a path from rbl to vss. In sleep pre_b and the selects decay with vddp. There is therefore no static current in precharge or sleep.
+Each select is onK = NAND2(offK, pre_b) in place of the inverter on offK (cells/replica_column.spice). It was first built on a copy of the project and is now in the product. In precharge every select is high, so the pull-down of every cell clears q, and the pass gate is shut. In a read the select is the thermometer code as before. The gate adds one nfet and one pfet per row, all minimum size, and nothing else in the cell changes. The NAND never has pull-up and pull-down on together. An off-cell's pull-down conducts in precharge, while its pass gate is shut, and during the first part of the wordline's rise, so it never holds a path from rbl to vss. In sleep pre_b and the selects decay with vddp. There is therefore no static current in precharge or sleep.
 
 Each select is drawn beside its own cell row (layout/replica_column.tcl), where the select's track already ran, so the select switches about 12 fF. Drawn in the decode row, which sets the column's width, the selects made the column 15 % wider (19 % more area), and an off row's select switched 27 fF. pre_b rises with start, so an off row's select is still falling while wlr1 rises. Selects twice as strong moved T_SAE at code 6 by under 2 ps. Clearing q to the supply instead would take away the off-cell's early draw from every read, and would make every read as slow as the old first read (4.206 ns above). A clear nfet on q in every cell, gated by pre, also worked, but it put 100 fF more on pre and raised the replica bench's energy at tt from 2.25 to 2.64 pJ.
 
@@ -76,7 +76,9 @@ The replica's energy line grows by 0.06 pJ at tt, and the control's by 0.12 pJ, 
 
 ## Model
 
-The model takes the off-cells as a capacitance C_off, measured by a 100 uA probe on a column at code 0 (doc/model.md). With q cleared, the off-cells draw charge from the sub-bitline at the start of the fall rather than give it back, so C_off turns negative (+1.61 fF before and -2.78 fF after in a scratch parts run at ss_hot). The fast probe also catches only part of the draw, and the start-path column, which meters the on-cell's lag at code 0, now meters the off-cells' draw as well. In that run the model puts code 0 at 11.8 ns against 8.2 ns for the transistors, and model_agreement in `signoff sim signoff/arntrack.toml trim --corner ss_hot` is 56.7 to 58.1 % against 15 %, while the search still finds code 6. The model needs the off-cells as a charge per off-cell and the lag measured without them. Since a met row of the specification would then fail, the fix waits for that model change, and the history stays in the product for now.
+The model used to take the off-cells as a capacitance C_off, measured by a 100 uA probe on a column at code 0 with its wordline up (the old form of doc/model.md). With q cleared, the off-cells draw charge from the sub-bitline at the start of the fall rather than give it back, so C_off turned negative (+1.61 fF before and -2.78 fF after in a scratch parts run at ss_hot). The fast probe also caught only part of the draw, and the start-path column, which metered the on-cell's lag at code 0, metered the off-cells' draw as well. In that run the model put code 0 at 11.8 ns against 8.2 ns for the transistors, and model_agreement in `signoff sim signoff/arntrack.toml trim --corner ss_hot` was 56.7 to 58.1 % against 15 %, so the clear waited for the model.
+
+The model now follows the sub-bitline's charge balance with a charge per off-cell (doc/model.md, Mean T_SAE). Columns held at the supply give an on-cell's current at code 7 and an off-cell's charge current into its q at code 0, both from the wordline's rise, and columns held at half the supply give q's capacitance. Each off-cell draws its charge current until the sub-bitline has fallen to q, and from then on q follows the sub-bitline and gives charge back. The on-cells' lag is no longer a separate figure, since the turn-on table carries the on-cells' current and the wordline's coupling from the first step. In the same scratch parts decks at the five corners (header and netlists of each corner's `signoff sim signoff/arntrack.toml replica` run on the fixed column, no mismatch, 2026-12-25) the model is within -8.3 to +4.3 % of the replica bench at every code. `signoff sim signoff/arntrack.toml trim --corner ss_hot` and `--corner sf_cold` on the same tree gave model_agreement of 7.9 and 8.7 % at ss_hot and 3.5 and 4.6 % at sf_cold (two mismatch samples each), with trim_code 6 in all four.
 
 ## Scratch deck
 
@@ -84,4 +86,6 @@ The block deck was not committed. It included a `signoff sim ... replica` run's 
 
 ## Status
 
-Three clears were tried on the copy: the selects held high in precharge beside each cell row (above), a clear nfet on q in every cell gated by pre, which added 0.39 pJ to the replica's line at tt, and the selects drawn in the decode row, which made the column 19 % larger. Clearing q to the supply was measured through a held node and would make every read as slow as today's first read. The read bench now measures its first read after wake among the reads of read access, and with the history still in place that read sets read access at ss_hot: 5.998 ns, with T_SAE 4.293 ns against 4.211 ns on a steady read (`signoff run signoff/arntrack.toml` in the working folder of commit 84f8405, 2026-12-25). The wake bench prints the same pair for the first read after its second wake, 4.198 against 4.168 ns at ss_hot.
+Three clears were tried on a copy: the selects held high in precharge beside each cell row (above, now in the product), a clear nfet on q in every cell gated by pre, which added 0.39 pJ to the replica's line at tt, and the selects drawn in the decode row, which made the column 19 % larger. Clearing q to the supply was measured through a held node and would make every read as slow as the old first read.
+
+With the clear in place, `signoff sim signoff/arntrack.toml read --corner ss_hot` on this tree (2026-12-25) gives T_SAE 4.2065 ns on the first read after wake and 4.2063 and 4.2077 ns on the two later measured reads, and read access 5.940 ns, set by the third measured read's clock to start (1.078 ns, the bench's 0.1 ns step, see above). The wake bench at ss_hot gives 4.1857 ns on the first read after its second wake against 4.1781 ns on the read after it, 7.6 ps apart. Before the clear the same benches gave 4.293 against 4.211 ns and 4.198 against 4.168 ns. The figures at every corner come from the CI run that the README names.
