@@ -83,6 +83,7 @@ def deck():
     lines.append(stimulus.worst_meas("back_ns", backs))
     lines.append(f".meas tran tsae_first_ns param='tsae_{FIRST_READ}*1e9'")
     lines.append(f".meas tran tsae_steady_ns param='tsae_{STEADY_READ}*1e9'")
+    lines.append(f".meas tran tsae_first_excess_ns param='(tsae_{FIRST_READ}-tsae_{STEADY_READ})*1e9'")
 
     lines += ["", "* supply charge over each measured read cycle, in all and by group"]
     for group, source in [("", "vdd"), *[(f"_{g}", f"v.xdut.vmeter_{g}") for g in GROUPS]]:
