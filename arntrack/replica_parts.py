@@ -57,12 +57,21 @@ TRIP_COPIES = 16
 TRIP_DEVICES = ("XT1E", "XT1P", "XT1C", "XY1A", "XY1B", "XY1C", "XY1D", "XY1E", "XY1F", "XB1N", "XB1P")
 TRIP_NETS = {"resetb": "vdd", "vddp": "vdd", "rbl1": "rbl", "wlr2": "out"}
 
+# Start path spread: copies of the column's start path (its column select, local wordline driver
+# and the pc load of fifteen more drivers), typed from the replica column's own lines, each driving
+# the gates of eight replica cells as wlr1 does. The drawn column's wire on pc and wlr1 is not in
+# the copies, so their delay is a little short of the column's; only their spread is used.
+START_COPIES = 16
+START_PREFIXES = ("XCS", "XWD", "XLN", "XLP")
+START_NETS = {"vddp": "vdd", "wlr1": "out"}
+START_WINDOW_NS = 3.0
+
 
 # Each part runs in a deck of its own. A deck's time steps follow every event in it, so parts whose
 # events fall at different times cost about half as much apart as together, and each deck stops
 # when its own part is done.
 RAMP_PARTS = [f"ramp{index}" for index in range(len(RAMP_SLOPES))]
-PARTS = ["wordline", "cells", "probes", "trip"] + RAMP_PARTS
+PARTS = ["wordline", "cells", "probes", "trip", "start"] + RAMP_PARTS
 SLOWEST = RAMP_SLOPES.index(min(RAMP_SLOPES))
 
 
@@ -85,6 +94,8 @@ def _end_ns(part):
         return START_NS + TURN_ON_NS + 1.0
     if part == "probes":
         return RAMP_NS + PROBE_NS + RAMP_TAIL_NS
+    if part == "start":
+        return START_NS + START_WINDOW_NS
     raise ValueError(f"no parts deck {part!r}")
 
 
@@ -131,6 +142,22 @@ def trip_copy_lines(schematic=ROOT / "cells" / "replica_column.spice"):
             ".ends trip_copy"]
 
 
+def start_copy_lines(schematic=ROOT / "cells" / "replica_column.spice"):
+    """Subcircuit start_copy (start out reset vdd vss): the column's start path, device for device,
+    with eight replica cells' pass gates on its output."""
+    devices = []
+    for line in pathlib.Path(schematic).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith(START_PREFIXES):
+            nets = [START_NETS.get(net, net) for net in fields[1:5]]
+            devices.append(" ".join([fields[0], *nets, *fields[5:]]))
+    for prefix in START_PREFIXES:
+        if not any(device.startswith(prefix) for device in devices):
+            raise ValueError(f"replica column lacks its {prefix} devices")
+    loads = [f"XL{index} vdd out vdd vdd vss replica_cell" for index in range(CELLS)]
+    return [".subckt start_copy start out reset vdd vss", *devices, *loads, ".ends start_copy"]
+
+
 def shared_lines():
     """Reset, precharge and start drivers and a low and a high level, which every parts deck carries."""
     start = stimulus.Waveform()
@@ -167,6 +194,11 @@ def part_lines(vdd, part):
         lines += ["xdtrippb pre_b_n trippb vdd 0 bench_driver", "xdtrippre trippb trippre vdd 0 bench_driver"]
         return lines + [f"xtrip{index} triprbl tripout{index} trippre trippb vdd 0 trip_copy"
                         for index in range(TRIP_COPIES)]
+
+    if part == "start":
+        # the copies share the start driver, each with its own mismatch
+        lines = ["", "* start path copies"] + start_copy_lines()
+        return lines + [f"xstart{index} start startout{index} reset vdd 0 start_copy" for index in range(START_COPIES)]
 
     if part == "wordline":
         # rbl1 held through a meter, so wlr1 rises into its cells' gates and nothing trips. At
@@ -221,6 +253,8 @@ def saved(part):
                                                       for name in _held_columns(label)]
     elif part == "cells":
         return [f"i(vcell{index})" for index in range(CELL_COPIES)]
+    elif part == "start":
+        nodes = ["start"] + [f"startout{index}" for index in range(START_COPIES)]
     else:
         nodes = [f"xpc{stage}.rbl{stage}" for stage in (1, 2)]
     return [f"v({node})" for node in nodes]
@@ -340,6 +374,13 @@ def figures(runs, vdd):
         t_switch = measure.crossing(*wave(f"tripout{index}"), half, "rise", after=settled)
         trip_levels.append(vdd - measure.value_at(*wave("triprbl"), t_switch))
 
+    # start path delay of each copy, from the shared start
+    start_delays = []
+    for index in range(START_COPIES):
+        time, start = wave("start")
+        t_in = measure.crossing(time, start, half, "rise", after=settled)
+        start_delays.append(measure.crossing(*wave(f"startout{index}"), half, "rise", after=t_in) - t_in)
+
     def probe_fall(time, rbl, trip):
         """Times at which a probed sub-bitline passes PROBE_START_V and the trip drop."""
         begin = measure.crossing(time, rbl, vdd - PROBE_START_V, "fall", after=settled)
@@ -360,6 +401,7 @@ def figures(runs, vdd):
         "cell_sigmas": sigmas,
         "trip": trips,
         "trip_sigma": measure.sigma(trip_levels),
+        "start_sigma": measure.sigma(start_delays),
         "handover": handovers,
         "c_rbl": capacitance,
     }

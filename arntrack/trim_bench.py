@@ -181,6 +181,7 @@ def agreement(header, netlist, folder, vdd, parts=None):
         result[f"model_sigma_code{code}_pct"] = 100 * tsae.tsae_sigma_over_mean(sense.on_cells(code), parts)
     result["model_trip_mv"] = 1e3 * parts["trip"][1]
     result["model_trip_sigma_mv"] = 1e3 * parts["trip_sigma"]
+    result["model_start_sigma_ps"] = 1e12 * parts["start_sigma"]
     result["model_rbl_ff"] = 1e15 * parts["c_rbl"][1]
     result["model_inner_ff"] = 1e15 * parts["c_inner"]
     turn_on = parts["turn_on"]

@@ -245,8 +245,9 @@ periphery is not built yet, so the tests of R13 to R16 do not exist yet and thos
        control's saeb after SAE.
      - replica bench T_SAE and fit at ss_hot with the cut in place; wake bench T_SAE of the first
        read after wake against a steady read
-     - partly: the wake bench prints ``tsae_first_ns`` and ``tsae_steady_ns``; the cut is not
-       built
+     - partly: the read bench's row ``first_read_tsae`` holds the first read after wake within
+       0.01 ns of a steady read at every corner, with the planted fault ``replica_no_clear``, and
+       the wake bench prints ``tsae_first_ns`` and ``tsae_steady_ns``; the cut is not built
    * - R15
      - Ending the data wordline within two gates of SAE puts SAE, or a copy of it, on all 64 local
        wordline NANDs, about 110 fF that switch every read to save at most 0.1 pJ.

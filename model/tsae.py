@@ -35,7 +35,7 @@ def _check_turn_on(turn_on):
     return time, on, off
 
 
-def stage_fall(on_cells, parts, stage, current_scale=1.0):
+def stage_fall(on_cells, parts, stage, current_scale=1.0, off_scale=1.0):
     """Fall of a stage's sub-bitline from its wordline's 50 % point to the trip drop, and its slope
     there. The drop dV and the charge Q that each off-cell has drawn into its inner node follow
 
@@ -48,7 +48,8 @@ def stage_fall(on_cells, parts, stage, current_scale=1.0):
     capacitance. Precharge leaves each inner node at 0 V, so an off-cell first draws charge from
     the sub-bitline; once the sub-bitline falls below it, the node follows and gives charge back,
     and the stage sees C_RBL + (8 - n) C_q. The on-cells' current is scaled by the cell current's
-    fall with dV (the cell deck's levels) and by current_scale. After the turn-on table ends,
+    fall with dV (the cell deck's levels) and by current_scale, and the off-cells' draw by
+    off_scale. After the turn-on table ends,
     i_on stays at its last value and i_off is 0. Returns (time from the wordline's 50 % point,
     slope in V/s)."""
     c_rbl = parts["c_rbl"][stage]
@@ -68,7 +69,7 @@ def stage_fall(on_cells, parts, stage, current_scale=1.0):
         shape = np.interp(drop, drops, currents) / currents[0]
         draw = on_cells * current_scale * np.interp(t, time, on) * shape
         if charge < c_inner * (vdd - drop):
-            inner = np.interp(t, time, off, right=0.0)
+            inner = off_scale * np.interp(t, time, off, right=0.0)
             return [(draw + off_cells * inner) / c_rbl, inner]
         fall = draw / (c_rbl + off_cells * c_inner)
         return [fall, -c_inner * fall]
@@ -110,10 +111,10 @@ def stage_slope(on_cells, parts, stage, current_scale=1.0):
     return stage_fall(on_cells, parts, stage, current_scale)[1]
 
 
-def stage_time(on_cells, parts, stage, current_scale=1.0):
+def stage_time(on_cells, parts, stage, current_scale=1.0, off_scale=1.0):
     """Fall from the stage's wordline 50 % point to the trip drop, and the handover at the slope
-    there, with the on-cells' current scaled."""
-    fall, slope = stage_fall(on_cells, parts, stage, current_scale)
+    there, with the on-cells' current and the off-cells' draw scaled."""
+    fall, slope = stage_fall(on_cells, parts, stage, current_scale, off_scale)
     return fall, handover_delay(slope, parts["handover"][stage])
 
 
@@ -138,14 +139,23 @@ def tsae_mean(on_cells, parts):
 def tsae_sigma_over_mean(on_cells, parts, step=0.01):
     """Relative spread of T_SAE. Each stage's sum of n independent cells has a relative sigma of
     sigma_I / (I sqrt(n)), which moves both the fall and the handover's slope, and the stage's trip
-    level spreads by sigma_trip, which moves its crossing by sigma_trip / S_n. The stages add in
-    quadrature, so the cells' part falls as 1/sqrt(n m)."""
-    mean = parts["cell_currents"][0]
-    relative = parts["cell_sigmas"][0] / mean / math.sqrt(on_cells)
-    variance = 0.0
+    level spreads by sigma_trip, which moves its crossing by sigma_trip / S_n. An off-cell's draw
+    into its inner node flows through its pass gate, as an on-cell's current does, so the 8 - n
+    off-cells' draw takes a relative sigma of sigma_I / (I sqrt(8 - n)). The start path to wlr1
+    adds its own delay spread once. The terms add in quadrature, so the cells' part falls as
+    1/sqrt(n m)."""
+    relative = parts["cell_sigmas"][0] / parts["cell_currents"][0]
+    off_cells = CELLS - on_cells
+    variance = parts["start_sigma"] ** 2
     for stage in range(1, STAGES + 1):
         high = sum(stage_time(on_cells, parts, stage, 1.0 + step))
         low = sum(stage_time(on_cells, parts, stage, 1.0 - step))
-        sensitivity = (high - low) / (2 * step)
-        variance += (sensitivity * relative) ** 2 + (parts["trip_sigma"] / stage_slope(on_cells, parts, stage)) ** 2
+        on_sensitivity = (high - low) / (2 * step)
+        variance += (on_sensitivity * relative / math.sqrt(on_cells)) ** 2
+        if off_cells:
+            high = sum(stage_time(on_cells, parts, stage, off_scale=1.0 + step))
+            low = sum(stage_time(on_cells, parts, stage, off_scale=1.0 - step))
+            off_sensitivity = (high - low) / (2 * step)
+            variance += (off_sensitivity * relative / math.sqrt(off_cells)) ** 2
+        variance += (parts["trip_sigma"] / stage_slope(on_cells, parts, stage)) ** 2
     return math.sqrt(variance) / tsae_mean(on_cells, parts)

@@ -16,7 +16,7 @@ def turn_on(current, lag=0.0, off=None, end=50e-9):
 
 
 def parts(current=20e-6, c_rbl=100e-15, trip=0.5, handover=0.3e-9, wordline=0.4e-9, sigma=0.2e-6,
-          lag=0.1e-9, trip_sigma=0.0, off=None, c_inner=2e-15, vdd=1.8):
+          lag=0.1e-9, trip_sigma=0.0, off=None, c_inner=2e-15, vdd=1.8, start_sigma=0.0):
     """A replica whose cell current does not depend on the drop and whose handover takes the
     same time at every slope."""
     table = [(1e7, handover), (1e11, handover)]
@@ -30,6 +30,7 @@ def parts(current=20e-6, c_rbl=100e-15, trip=0.5, handover=0.3e-9, wordline=0.4e
         "cell_sigmas": [sigma] * 3,
         "trip": {1: trip, 2: trip},
         "trip_sigma": trip_sigma,
+        "start_sigma": start_sigma,
         "c_rbl": {1: c_rbl, 2: c_rbl},
         "handover": {1: table, 2: table},
     }
@@ -154,3 +155,27 @@ def test_off_cells_give_charge_back_below_their_inner_nodes():
     fall, slope = tsae.stage_fall(1, following, 1)
     assert fall == pytest.approx(expected, rel=2e-3)
     assert slope == pytest.approx(20e-6 / (c_rbl + 7 * c_inner), rel=1e-3)
+
+
+def test_start_path_spread_adds_once():
+    # 10 ps of start path spread alone, over the mean T_SAE
+    base = parts(sigma=0.0, start_sigma=10e-12)
+    for count in (1, 8):
+        assert tsae.tsae_sigma_over_mean(count, base) == pytest.approx(10e-12 / tsae.tsae_mean(count, base), rel=1e-6)
+
+
+def test_off_cells_spread_their_draw():
+    # off-cells drawing 1 fC each over 0.1 ns spread like on-cells, so code 0 spreads more with them
+    def pulse(time):
+        return np.where((time >= 0) & (time < 0.1e-9), 10e-6, 0.0)
+    drawing = parts(off=pulse, lag=0.0, sigma=0.4e-6)
+    bare = parts(lag=0.0, sigma=0.4e-6)
+    on_only = tsae.tsae_sigma_over_mean(1, bare) * tsae.tsae_mean(1, bare)
+    with_off = tsae.tsae_sigma_over_mean(1, drawing) * tsae.tsae_mean(1, drawing)
+    # each stage: the on-cell's sigma over its current times its fall, and the seven off-cells'
+    # 7 fC with a relative sigma of 0.02 / sqrt(7), over the on-cell's 20 uA
+    fall = (50e-15 - 7e-15) / 20e-6
+    on_part = 0.02 * fall
+    off_part = 0.02 / math.sqrt(7) * 7e-15 / 20e-6
+    assert with_off == pytest.approx(math.sqrt(2 * (on_part ** 2 + off_part ** 2)), rel=0.01)
+    assert on_only == pytest.approx(math.sqrt(2) * 0.02 * 50e-15 / 20e-6, rel=0.01)

@@ -66,6 +66,10 @@ def waves(c_rbl=100e-15, lag=0.25e-9, trip_offsets=None, delays=DELAYS, c_inner=
     for index, offset in enumerate(offsets):
         data[f"v(tripout{index})"] = step(ramp_start + (TRIP + offset) / slowest - 0.05e-9)
 
+    # start path copies 0.3 ns behind start, copy k another (k mod 2) x 10 ps
+    for index in range(parts.START_COPIES):
+        data[f"v(startout{index})"] = step(3.3e-9 + 0.3e-9 + 0.01e-9 * (index % 2))
+
     for stage in (1, 2):
         data[f"v(xpc{stage}.rbl{stage})"] = fall(ramp_start, parts.PROBE_CURRENT_A / c_rbl)
     return data
@@ -87,6 +91,8 @@ def test_known_parts_come_back():
     assert figures["trip"][1] == pytest.approx(TRIP, abs=1e-3)
     assert figures["trip"][2] == pytest.approx(TRIP, abs=1e-3)
     assert figures["trip_sigma"] == pytest.approx(np.std(offsets, ddof=1), rel=0.05)
+    delays = [0.01e-9 * (index % 2) for index in range(parts.START_COPIES)]
+    assert figures["start_sigma"] == pytest.approx(np.std(delays, ddof=1), rel=0.01)
     assert figures["c_rbl"][1] == pytest.approx(100e-15, rel=0.01)
     for stage in (1, 2):
         rows = figures["handover"][stage]
@@ -138,3 +144,15 @@ def test_trip_copy_keeps_the_replica_devices(tmp_path):
     short.write_text("XT1P x1 rbl1 t1s vddp sky130_fd_pr__pfet_01v8 w=6.0 l=0.15\n")
     with pytest.raises(ValueError):
         parts.trip_copy_lines(short)
+
+
+def test_start_copy_keeps_the_start_path(tmp_path):
+    lines = parts.start_copy_lines()
+    assert lines[0] == ".subckt start_copy start out reset vdd vss"
+    text = " ".join(lines)
+    assert "XWDPD out wd_wlb vdd vdd sky130_fd_pr__pfet_01v8 w=3.0" in text
+    assert text.count("replica_cell") == parts.CELLS
+    short = tmp_path / "replica.spice"
+    short.write_text("XCSN1 cs_pcb start cs_n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15\n")
+    with pytest.raises(ValueError):
+        parts.start_copy_lines(short)

@@ -13,7 +13,8 @@ def replica(fixed=1.0e-9, bitline=7.0e-9):
     turn_on = {"time": [0.0, 1e-9], "on": [current] * 2, "off": [0.0] * 2}
     return {"vdd": 1.8, "wordline": fixed / 2, "turn_on": turn_on, "c_inner": 1e-15, "cell_drops": [0.0, 1.0],
             "cell_currents": [current] * 2, "cell_sigmas": [0.2e-6] * 2, "trip": {1: trip, 2: trip},
-            "trip_sigma": 0.0, "c_rbl": {1: c_rbl, 2: c_rbl}, "handover": {1: table, 2: table}}
+            "trip_sigma": 0.0, "start_sigma": 0.0, "c_rbl": {1: c_rbl, 2: c_rbl},
+            "handover": {1: table, 2: table}}
 
 
 def blocks(a=1.0e-9, b=7.0e-9, wordline=0.4e-9, i_cell=20e-6, sigma=1e-6, c_bl=140e-15,

@@ -198,7 +198,7 @@ rows and parts in `signoff/pending` are still open.
 | bench | deck | circuit | figures |
 |---|---|---|---|
 | pattern | `benches/pattern.sp` | whole macro, 64 cycles at 20 ns, trim code 6, din driven to the inverse word on every read | correct_bits, image_errors |
-| read | `benches/read.sp` | whole macro at 50 MHz, word 63 (row 15, mux 3), writes and reads of 1111, 0000 and 1111 from the wake at the start of the run, trim code 6, a 0 V meter in each supply group | access_ns (worst of all three reads, the first after wake included), tsae_first_ns, tsae_steady_ns, energy_pj and energy_row_pj, energy_precharge_pj, energy_replica_pj, energy_sense_pj, energy_dout_pj, energy_control_pj, energy_rest_pj (the second and third reads) |
+| read | `benches/read.sp` | whole macro at 50 MHz, word 63 (row 15, mux 3), writes and reads of 1111, 0000 and 1111 from the wake at the start of the run, trim code 6, a 0 V meter in each supply group | access_ns (worst of all three reads, the first after wake included), tsae_first_ns, tsae_steady_ns, tsae_first_excess_ns (the first less the third), energy_pj and energy_row_pj, energy_precharge_pj, energy_replica_pj, energy_sense_pj, energy_dout_pj, energy_control_pj, energy_rest_pj (the second and third reads) |
 | wake | `benches/wake.sp` | whole macro: vdd ramp with wake low, a wake from the decayed periphery, writes, a 5 us sleep with clk high, a second wake, reads at t_wake | wake_ns, wake_errors, asleep_vddp_v, asleep_bitline_v, tsae_first_ns and tsae_steady_ns (the first read after the second wake and the read after it) |
 | trim | `arntrack/trim_bench.py` | the model's search at the corner's process from block decks at 1.62 V, -40 C and 125 C (replica parts, a data column read from a clock edge through the control to its dout latch, 16 sense amplifier copies for the required input), the model against replica columns at the eight codes, then K = 8 mismatch copies of replica column and data column at the code found | code, flag, cold_code, hot_code, and at each pass the offset, required input, clock to start, SAE to dout and T_SAE limit, split_mv, tsae_sigma_pct, tsae_error_pct, model_tsae_code0_ns to model_tsae_code7_ns, tsae_code0_ns to tsae_code7_ns, model_sigma_code0_pct, model_sigma_code7_pct |
 | replica | `arntrack/replica_bench.py` | one replica column at each of the codes 0 to 7, a deck each, with the four sense amplifiers and the control's input on SAE | tsae_code0_ns to tsae_code7_ns, fit_a_ns, fit_b_ns, tracking_share_pct, bitline_share_pct, rbl_min_v, replica_energy_pj |
@@ -210,12 +210,14 @@ rows and parts in `signoff/pending` are still open.
 | flow | `arntrack/flow_bench.py` | the stock OpenROAD flow on `rtl/trim_search.sv` (`flow/`, sky130hd, 20 ns clock), then timing of the routed design at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate | violations, setup_slack_ns, hold_slack_ns |
 
 `signoff/replica_column.toml` checks the drawn replica column alone (DRC, LVS, extraction and
-T_SAE at code 6 from `benches/replica_column.sp`). Five planted faults are patches in
+T_SAE at code 6 from `benches/replica_column.sp`). Six planted faults are patches in
 `tests/faults/`: the sense amplifier's input pair at logic-gate size (sa_offset), the replica's
 sub-bitline capacitors drawn 8 um square (replica_tsae), the replica cell's pass gates 1 um long
-(bitline_share, listed in `signoff/pending` because that row already misses at two corners), a
-broken sub-bitline spine in the layout script (lvs) and the trim search without its guard code
-(logic_bench). The two replica faults redraw the column from the patched netlist.
+(bitline_share, listed in `signoff/pending` because that row already misses at two corners), the
+replica's cell selects with their precharge input tied high, so that no off-cell is cleared
+before a read (first_read_tsae), a broken sub-bitline spine in the layout script (lvs) and the
+trim search without its guard code (logic_bench). The three replica netlist faults redraw the
+column from the patched netlist.
 
 The pattern bench writes test word k (k = 0 to 15) at row k and mux position k mod 4, 0101 on even
 rows and 1010 on odd rows, reads all sixteen back, then writes and reads the inverse. Every input

@@ -47,15 +47,15 @@ The model is slow by 2.3 to 4.3 % at code 6 and 7 and fast at code 0, by 8.3 % a
 
 ## Spread of T_SAE
 
-Each stage's current is the sum of n cells with independent mismatch, so its relative sigma is sigma_I / (mu_I sqrt(n)), with sigma_I the standard deviation over the eight replica cell copies. A change in that current moves both the fall and the handover's slope, so the model takes each stage's sensitivity d t_stage / d ln I by a finite difference. Each stage's trip level also spreads with the mismatch of its tripping gate, NAND and buffer, by sigma_trip, which sixteen copies of stage 1's handover on one slow ramp give (typed from the replica column's own device lines). A trip level that is off by dV moves the stage's crossing by dV / S_n. The two stages add in quadrature:
+Each stage's current is the sum of n cells with independent mismatch, so its relative sigma is sigma_I / (mu_I sqrt(n)), with sigma_I the standard deviation over the eight replica cell copies. A change in that current moves both the fall and the handover's slope, so the model takes each stage's sensitivity d t_stage / d ln I by a finite difference. An off-cell's draw into its inner node flows through its pass gate, as an on-cell's current does, so the model gives the 8 - n off-cells' draw a relative sigma of sigma_I / (mu_I sqrt(8 - n)), with its own sensitivity d t_stage / d ln Q_off, also by a finite difference. Each stage's trip level also spreads with the mismatch of its tripping gate, NAND and buffer, by sigma_trip, which sixteen copies of stage 1's handover on one slow ramp give (typed from the replica column's own device lines). A trip level that is off by dV moves the stage's crossing by dV / S_n. The start path to wlr1 spreads by sigma_start, from sixteen copies of the column's start path (its column select, local wordline driver and the pc load of fifteen more drivers, typed from the column's lines), each driving eight replica cells' pass gates. The terms add in quadrature:
 
-sigma(T_SAE)^2 = sum over stages of [ (d t_stage / d ln I)^2 sigma_I^2 / (mu_I^2 n) + sigma_trip^2 / S_n^2 ]
+sigma(T_SAE)^2 = sigma_start^2 + sum over stages of [ (d t_stage / d ln I)^2 sigma_I^2 / (mu_I^2 n) + (d t_stage / d ln Q_off)^2 sigma_I^2 / (mu_I^2 (8 - n)) + sigma_trip^2 / S_n^2 ]
 
-Where the fall dominates, d t_stage / d ln I is about t_fall, and the cells' part is the law of the multi-stage dual replica bitline, sigma falling as 1/sqrt(n m) with m stages ("Comparative Analysis on Replica Techniques for Bit-Line Tracking in 14-nm node", section 3, equations 2.3 to 2.8). The trip term falls as 1/n, so it matters most at slow codes.
+Where the fall dominates, d t_stage / d ln I is about t_fall, and the cells' part is the law of the multi-stage dual replica bitline, sigma falling as 1/sqrt(n m) with m stages ("Comparative Analysis on Replica Techniques for Bit-Line Tracking in 14-nm node", section 3, equations 2.3 to 2.8). The trip term falls as 1/n, so it matters most at slow codes, as does the off-cells' term, and the start path's term is the same at every code, so it matters most at fast codes.
 
-The law is tested on the circuit through the ratio of sigma over mean at code 0 to that at code 7, because the ratio depends on how the cells' part and the trip part share the spread and not on the overall level. Note that the model's two sigmas are sample sigmas too, from eight cell copies and sixteen trip copies in one parts run. Their own 90 % intervals span 0.70 to 1.80 and 0.77 to 1.44 times the estimate, so the model's figures move from sample to sample as well.
+The law is tested on the circuit through the ratio of sigma over mean at code 0 to that at code 7, because the ratio depends on how the cells' part and the fixed parts share the spread and not on the overall level. Note that the model's sigmas are sample sigmas too, from eight cell copies and sixteen trip and start copies in one parts run. Their own 90 % intervals span 0.70 to 1.80 and 0.77 to 1.44 times the estimate, so the model's figures move from sample to sample as well.
 
-The model leaves out the delay spread of the gates themselves, apart from their trip level: the start path to wlr1, each handover's NAND and buffer, and the SAE driver. These make up the fixed part a of T_SAE = a + b/n, which is most of T_SAE at code 7, so the omission would show there first.
+The model leaves out the delay spread of the handovers' NAND and buffer and of the SAE driver, apart from their trip level. The start path copies carry none of the drawn column's wire on pc and wlr1, so their delay is a little short of the column's, and only their spread is used. Before the start path and the off-cells' draw were in the model, it gave ratios of 2.97 at tt and 2.84 at ss_hot against 1.97 (1.60 to 2.43) and 2.06 (1.67 to 2.54) for the transistors (`make spread` on commit 62970e1, 2026-12-25), and its sigma over mean lay below the transistors' at both codes. The 64 copies of that run, broken at the replica's own nodes, spread by 5.3 ps at tt and 9.5 ps at ss_hot from start to wlr1 at code 7, against 9.3 and 17.6 ps in all. Earlier still, before precharge cleared the off-cells, the same bench on commit 821eaba gave 1.61 (1.31 to 1.99) and 1.62 (1.31 to 1.99) for the transistors against 3.12 and 2.81 for the model.
 
 ### Against the transistors
 
@@ -63,21 +63,21 @@ The model leaves out the delay spread of the gates themselves, apart from their 
 
 | corner | code | model sigma/mean | transistors sigma/mean | 90 % interval | model mean T_SAE | transistors mean T_SAE |
 |---|---|---|---|---|---|---|
-| tt | 0 | 0.80 % | 0.59 % | 0.51 to 0.69 % | 7.87 ns | 8.35 ns |
-| tt | 7 | 0.25 % | 0.36 % | 0.32 to 0.43 % | 2.22 ns | 2.32 ns |
-| ss_hot | 0 | 1.00 % | 0.66 % | 0.58 to 0.78 % | 14.96 ns | 14.80 ns |
-| ss_hot | 7 | 0.35 % | 0.41 % | 0.36 to 0.48 % | 3.72 ns | 3.95 ns |
+| tt | 0 | 0.58 % | 0.78 % | 0.69 to 0.92 % | 4.49 ns | 4.81 ns |
+| tt | 7 | 0.20 % | 0.40 % | 0.35 to 0.47 % | 2.44 ns | 2.33 ns |
+| ss_hot | 0 | 0.75 % | 0.92 % | 0.80 to 1.07 % | 7.53 ns | 8.23 ns |
+| ss_hot | 7 | 0.26 % | 0.45 % | 0.39 to 0.52 % | 4.09 ns | 3.96 ns |
 
 | corner | ratio code 0 / code 7, transistors | 90 % interval | model's ratio | model's ratio against the interval |
 |---|---|---|---|---|
-| tt | 1.61 | 1.31 to 1.99 | 3.12 | above |
-| ss_hot | 1.62 | 1.31 to 1.99 | 2.81 | above |
+| tt | 1.97 | 1.60 to 2.43 | 2.97 | above |
+| ss_hot | 2.06 | 1.67 to 2.54 | 2.84 | above |
 
-The model's ratio lies above the measured 90 % interval at tt and ss_hot. The model's sigma over mean lies above its measured interval at tt code 0 and ss_hot code 0, and below it at tt code 7 and ss_hot code 7. In quadrature the transistors spread more than the model by 6.0 ps at tt code 7 and 8.2 ps at ss_hot code 7.
+The model's ratio lies above the measured 90 % interval at tt and ss_hot. The model's sigma over mean lies below its measured interval at tt code 0, tt code 7, ss_hot code 0 and ss_hot code 7. In quadrature the transistors spread more than the model by 25.4 ps at tt code 0, 8.1 ps at tt code 7, 43.5 ps at ss_hot code 0 and 14.2 ps at ss_hot code 7.
 
-Both corners of one sample draw the same mismatch, because the run's seed is the sample's number at every corner, so the two corners are not independent checks. The second samples of the same run draw afresh and give ratios of 2.00 (1.62 to 2.46) at tt and 1.98 (1.61 to 2.44) at ss_hot, against the model's 3.85 and 3.41 from their own parts decks.
+Both corners of one sample draw the same mismatch, because the run's seed is the sample's number at every corner, so the two corners are not independent checks. The second samples of the same run draw afresh and give ratios of 2.14 (1.74 to 2.64) at tt and 2.09 (1.70 to 2.57) at ss_hot, against the model's 3.01 and 3.03 from their own parts decks.
 
-The figures are the first samples of `make spread` (`signoff sim spread/spread.toml spread --corner tt,ss_hot -j 3 --out build/spread`) on commit 821eaba, 2026-12-25.
+The figures are the first samples of `make spread` (`signoff sim spread/spread.toml spread --corner tt,ss_hot -j 3 --out build/spread`) on commit 62970e1, 2026-12-25.
 
 ## Split and the trim search
 
