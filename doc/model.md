@@ -55,7 +55,7 @@ Where the fall dominates, d t_stage / d ln I is about t_fall, and the cells' par
 
 The law is tested on the circuit through the ratio of sigma over mean at code 0 to that at code 7, because the ratio depends on how the cells' part and the fixed parts share the spread and not on the overall level. Note that the model's sigmas are sample sigmas too, from eight cell copies and sixteen trip and start copies in one parts run. Their own 90 % intervals span 0.70 to 1.80 and 0.77 to 1.44 times the estimate, so the model's figures move from sample to sample as well.
 
-The model leaves out the delay spread of the handovers' NAND and buffer and of the SAE driver, apart from their trip level. The start path copies carry none of the drawn column's wire on pc and wlr1, so their delay is a little short of the column's, and only their spread is used. Before the start path and the off-cells' draw were in the model, it gave ratios of 2.97 at tt and 2.84 at ss_hot against 1.97 (1.60 to 2.43) and 2.06 (1.67 to 2.54) for the transistors (`make spread` on commit 62970e1, 2026-12-25), and its sigma over mean lay below the transistors' at both codes. The 64 copies of that run, broken at the replica's own nodes, spread by 5.3 ps at tt and 9.5 ps at ss_hot from start to wlr1 at code 7, against 9.3 and 17.6 ps in all. Earlier still, before precharge cleared the off-cells, the same bench on commit 821eaba gave 1.61 (1.31 to 1.99) and 1.62 (1.31 to 1.99) for the transistors against 3.12 and 2.81 for the model.
+The model leaves out the delay spread of the handovers' NAND and buffer and of the SAE driver, apart from their trip level. The start path copies carry none of the drawn column's wire on pc and wlr1, so their delay is a little short of the column's, and only their spread is used. With the start path and the off-cells' draw in, the model's ratio lies inside the transistors' interval at both corners (table below), but its sigma over mean stays 15 to 25 % below the copies' at both codes, below their 90 % interval in each case. `make dice` draws each die's replica deviation from the model's sigma, so its dice spread narrower than the transistors; `signoff/pending` lists the gap. Before the start path and the off-cells' draw were in the model, it gave ratios of 2.97 at tt and 2.84 at ss_hot against 1.97 (1.60 to 2.43) and 2.06 (1.67 to 2.54) for the transistors (`make spread` on commit 62970e1, 2026-12-25), and its sigma over mean lay below the transistors' at both codes. The 64 copies of that run, broken at the replica's own nodes, spread by 5.3 ps at tt and 9.5 ps at ss_hot from start to wlr1 at code 7, against 9.3 and 17.6 ps in all. Earlier still, before precharge cleared the off-cells, the same bench on commit 821eaba gave 1.61 (1.31 to 1.99) and 1.62 (1.31 to 1.99) for the transistors against 3.12 and 2.81 for the model.
 
 ### Against the transistors
 
@@ -63,21 +63,21 @@ The model leaves out the delay spread of the handovers' NAND and buffer and of t
 
 | corner | code | model sigma/mean | transistors sigma/mean | 90 % interval | model mean T_SAE | transistors mean T_SAE |
 |---|---|---|---|---|---|---|
-| tt | 0 | 0.58 % | 0.78 % | 0.69 to 0.92 % | 4.49 ns | 4.81 ns |
-| tt | 7 | 0.20 % | 0.40 % | 0.35 to 0.47 % | 2.44 ns | 2.33 ns |
-| ss_hot | 0 | 0.75 % | 0.92 % | 0.80 to 1.07 % | 7.53 ns | 8.23 ns |
-| ss_hot | 7 | 0.26 % | 0.45 % | 0.39 to 0.52 % | 4.09 ns | 3.96 ns |
+| tt | 0 | 0.61 % | 0.78 % | 0.69 to 0.92 % | 4.54 ns | 4.81 ns |
+| tt | 7 | 0.30 % | 0.40 % | 0.35 to 0.47 % | 2.49 ns | 2.33 ns |
+| ss_hot | 0 | 0.78 % | 0.92 % | 0.80 to 1.07 % | 7.59 ns | 8.23 ns |
+| ss_hot | 7 | 0.34 % | 0.45 % | 0.39 to 0.52 % | 4.15 ns | 3.96 ns |
 
 | corner | ratio code 0 / code 7, transistors | 90 % interval | model's ratio | model's ratio against the interval |
 |---|---|---|---|---|
-| tt | 1.97 | 1.60 to 2.43 | 2.97 | above |
-| ss_hot | 2.06 | 1.67 to 2.54 | 2.84 | above |
+| tt | 1.97 | 1.60 to 2.43 | 2.04 | inside |
+| ss_hot | 2.06 | 1.67 to 2.54 | 2.26 | inside |
 
-The model's ratio lies above the measured 90 % interval at tt and ss_hot. The model's sigma over mean lies below its measured interval at tt code 0, tt code 7, ss_hot code 0 and ss_hot code 7. In quadrature the transistors spread more than the model by 25.4 ps at tt code 0, 8.1 ps at tt code 7, 43.5 ps at ss_hot code 0 and 14.2 ps at ss_hot code 7.
+The model's ratio lies inside the measured 90 % interval at tt and ss_hot. The model's sigma over mean lies below its measured interval at tt code 0, tt code 7, ss_hot code 0 and ss_hot code 7. In quadrature the transistors spread more than the model by 23.5 ps at tt code 0, 6.1 ps at tt code 7, 39.7 ps at ss_hot code 0 and 11.2 ps at ss_hot code 7.
 
-Both corners of one sample draw the same mismatch, because the run's seed is the sample's number at every corner, so the two corners are not independent checks. The second samples of the same run draw afresh and give ratios of 2.14 (1.74 to 2.64) at tt and 2.09 (1.70 to 2.57) at ss_hot, against the model's 3.01 and 3.03 from their own parts decks.
+Both corners of one sample draw the same mismatch, because the run's seed is the sample's number at every corner, so the two corners are not independent checks. The second samples of the same run draw afresh and give ratios of 2.14 (1.74 to 2.64) at tt and 2.09 (1.70 to 2.57) at ss_hot, against the model's 2.16 and 2.50 from their own parts decks.
 
-The figures are the first samples of `make spread` (`signoff sim spread/spread.toml spread --corner tt,ss_hot -j 3 --out build/spread`) on commit 62970e1, 2026-12-25.
+The figures are the first samples of `make spread` (`signoff sim spread/spread.toml spread --corner tt,ss_hot -j 3 --out build/spread`) on commit b4be3ae, 2026-12-25.
 
 ## Split and the trim search
 
