@@ -105,8 +105,10 @@ def deck():
         "",
         ".save v(clk) v(xdut.start) v(xdut.sae) " + " ".join(f"v(dout{bit})" for bit in range(4)) + " i(vdd) "
         + " ".join(f"i(v.xdut.vmeter_{g})" for g in GROUPS),
-        ".options klu",
-        f".tran 0.1n {end_ns:.1f}n 0 0.1n uic",
+        "* a tight truncation-error bound and a 50 ps cap: T_SAE and access within 1 ps of a",
+        "* 20 ps run, where the default bound let one read's T_SAE stray by 20 ps from the next's",
+        ".options klu trtol=1",
+        f".tran 0.1n {end_ns:.1f}n 0 0.05n uic",
         ".end",
     ]
     return "\n".join(lines) + "\n"

@@ -227,9 +227,11 @@ wordline that opens the wrong word fails even when every read is correct.
 
 The whole-macro decks start from `uic` with every cell set by `.ic`, because the operating point
 of the whole macro with gmin stepping took longer than the run itself. They cap the step, since a
-step of several hundred picoseconds across SAE resolved the sense amplifiers wrongly: 0.1 ns in
-the read deck, 0.2 ns in the pattern deck, and the wake bench bounds the truncation error
-instead, so it can cross 5 us of sleep (design note: Whole-macro runs, time step across SAE).
+step of several hundred picoseconds across SAE resolved the sense amplifiers wrongly: 0.2 ns in
+the pattern deck, 50 ps with a tight truncation-error bound (`trtol=1`) in the read deck, whose
+T_SAE and access then lie within 1 ps of a 20 ps run, and the wake bench bounds the truncation
+error with a 5 ns cap, so it can cross 5 us of sleep (design note: Whole-macro runs, time step
+across SAE).
 
 ### Run times and memory
 

@@ -30,3 +30,38 @@ T_SAE (within 0.01 ns) and bitline share (69.13 % against 69.12 %) with a 20 ps 
 code, split (413.9 against 413.5 mV) and spread (0.354 against 0.356 %) in half the time. The
 runs were the replica deck of `signoff sim signoff/arntrack.toml replica --corner ff_cold` run
 again by ngspice with each cap, and `signoff sim signoff/arntrack.toml trim --corner tt`.
+
+## Read deck: truncation error across the replica's trips
+
+With the first read after wake a row of its own (T_SAE of the first read less that of a steady
+read, within 0.01 ns), the read deck's default truncation-error bound (`trtol` 7) showed as noise
+larger than the row. The pinned CI run of commit b4be3ae gave -0.0195 ns at ff_cold (T_SAE
+1.5062, 1.5142 and 1.5257 ns on the three measured reads of one unchanged word) and -0.0116 ns
+at sf_cold, and adding only `.meas` probes to the deck moved T_SAE at ff_cold by 20 to 40 ps.
+The reads are equal in the circuit: the step that the simulator took across each trip differed
+from read to read, and a gate delay in the replica's trip chain moved by up to 27 ps with it.
+
+The read decks of `signoff sim signoff/arntrack.toml read --corner ff_cold,sf_cold` on commit
+892ab98 were run again by ngspice, one thread each, with other options (2026-12-25). The
+reference is `trtol=1` with a 20 ps cap. Figures are T_SAE of reads 1, 3 and 5 and read access,
+in ns, and ngspice's analysis time:
+
+| deck | ff_cold T_SAE | ff_cold access | sf_cold T_SAE | sf_cold access | analysis time |
+|---|---|---|---|---|---|
+| default bound, 0.1 ns cap (was the deck) | 1.5062, 1.5142, 1.5257 | 2.2945 | 3.0460, 3.0307, 3.0576 | 4.5732 | 100 s, 77 s |
+| `trtol=3`, 0.1 ns | 1.4981, 1.5102, 1.5121 | 2.3038 | | | 96 s |
+| `trtol=2`, 0.1 ns | 1.5011, 1.5012, 1.5014 | 2.2779 | 3.0391, 3.0341, 3.0333 | 4.4495 | 105 s, 94 s |
+| `method=gear`, 0.1 ns | 1.5020, 1.5015, 1.5013 | 2.2859 | 3.0384, 3.0376, 3.0393 | 4.4788 | 92 s, 88 s |
+| `trtol=1`, 0.1 ns | | | 3.0359, 3.0333, 3.0343 | 4.4435 | 114 s |
+| `trtol=2`, 50 ps | | | 3.0342, 3.0339, 3.0340 | 4.4510 | 133 s |
+| `trtol=1`, 50 ps (now the deck) | 1.5030, 1.5026, 1.5034 | 2.2766 | 3.0326, 3.0330, 3.0324 | 4.4424 | 150 s, 145 s |
+| `trtol=1`, 20 ps (reference) | 1.5025, 1.5024, 1.5027 | 2.2762 | 3.0329, 3.0327, 3.0328 | 4.4425 | 258 s, 243 s |
+
+The read deck now takes `trtol=1` with a 50 ps cap: every T_SAE within 1 ps of the reference
+and access within 0.4 ps, for about 1.5 times the old deck's analysis time. The old deck's access
+was 130 ps pessimistic at sf_cold. `trtol=1` at 0.1 ns still left the first read at sf_cold 3 ps
+off, and Gear left access 36 ps off. The analysis times come from runs of five or six at once on
+8 cores. The whole read bench on the new deck (`signoff sim signoff/arntrack.toml read`, five
+runs at once, 2026-12-25) gave the first read less a steady read from -0.0001 to +0.0014 ns,
+read access 5.820 ns at ss_hot (5.483 at ss_cold, 4.444 at sf_cold, 3.562 at tt and 2.273 at
+ff_cold) and read energy 5.25 pJ at tt, in 141 to 180 s of analysis a run.

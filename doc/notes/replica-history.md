@@ -88,4 +88,4 @@ The block deck was not committed. It included a `signoff sim ... replica` run's 
 
 Three clears were tried on a copy: the selects held high in precharge beside each cell row (above, now in the product), a clear nfet on q in every cell gated by pre, which added 0.39 pJ to the replica's line at tt, and the selects drawn in the decode row, which made the column 19 % larger. Clearing q to the supply was measured through a held node and would make every read as slow as the old first read.
 
-With the clear in place, `signoff sim signoff/arntrack.toml read --corner ss_hot` on this tree (2026-12-25) gives T_SAE 4.2065 ns on the first read after wake and 4.2063 and 4.2077 ns on the two later measured reads, and read access 5.940 ns, set by the third measured read's clock to start (1.078 ns, the bench's 0.1 ns step, see above). The wake bench at ss_hot gives 4.1857 ns on the first read after its second wake against 4.1781 ns on the read after it, 7.6 ps apart. Before the clear the same benches gave 4.293 against 4.211 ns and 4.198 against 4.168 ns. The figures at every corner come from the CI run that the README names.
+With the clear in place, `signoff sim signoff/arntrack.toml read --corner ss_hot` on this tree (2026-12-25) gives T_SAE 4.2065 ns on the first read after wake and 4.2063 and 4.2077 ns on the two later measured reads, and read access 5.940 ns, set by the third measured read's clock to start (1.078 ns, the bench's 0.1 ns step, see above). The wake bench at ss_hot gives 4.1857 ns on the first read after its second wake against 4.1781 ns on the read after it, 7.6 ps apart. Before the clear the same benches gave 4.293 against 4.211 ns and 4.198 against 4.168 ns. On the read deck with its tighter step control (design note: Whole-macro runs, time step across SAE, Read deck), `signoff sim signoff/arntrack.toml read` on the same tree (2026-12-25) gives 4.1926 ns on the first read and 4.1927 ns on the steady read at ss_hot, read access 5.820 ns, and the first read within -0.0001 to +0.0014 ns of the steady read at the five corners; the old deck's -0.02 ns at ff_cold was the simulator's step, not the column. The figures at every corner come from the CI run that the README names.
