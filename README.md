@@ -39,50 +39,55 @@ extracted netlist.
 |---|---|---|---|---|---|
 | function_typical: checkerboard and inverse, whole circuit, tt | at least 128 bits | 128 (tt) | | schematic, replica extracted | met |
 | function: the same at every corner | at least 128 bits | 128 | 128 at every corner | schematic, replica extracted | met |
-| read_access: clock to dout, every read, the first after wake included | at most 6 ns | 5.998 ns (ss_hot, first read after wake) | 2.31 to 5.998 ns (ss_cold 5.61) | schematic, replica extracted | met |
-| read_energy: per read at 50 MHz, tt | at most 2.5 pJ | 5.10 pJ (tt) | | schematic, replica extracted | not met, pending |
-| bitline_split: mean minus 5 sigma at SAE, trimmed code | at least 100 mV | 299.9 mV (ss_hot) | 299.9 to 562.0 mV | schematic, replica extracted | met |
-| tsae_spread: sigma over mean of T_SAE, trimmed code | at most 6 % (stretch 3 %) | 0.58 % (ss_hot) | 0.30 to 0.58 % | schematic, replica extracted | met, stretch met |
-| model_agreement: model's mean T_SAE against the transistors, worst of eight codes | at most 15 % | 9.50 % (sf_cold) | 5.76 to 9.50 % | model from block decks against replica columns, replica extracted | met |
+| read_access: clock to dout, every read, the first after wake included | at most 6 ns | 5.82 ns (ss_hot) | 2.27 to 5.82 ns (ss_cold 5.48) | schematic, replica extracted | met |
+| read_energy: per read at 50 MHz, tt | at most 2.5 pJ | 5.25 pJ (tt) | | schematic, replica extracted | not met, pending |
+| bitline_split: mean minus 5 sigma at SAE, trimmed code | at least 100 mV | 297.2 mV (ss_hot) | 297.2 to 560.0 mV | schematic, replica extracted | met |
+| tsae_spread: sigma over mean of T_SAE, trimmed code | at most 6 % (stretch 3 %) | 0.38 % (ss_hot) | 0.23 to 0.38 % | schematic, replica extracted | met, stretch met |
+| model_agreement: model's mean T_SAE against the transistors, worst of eight codes | at most 15 % | 8.00 % (ss_hot) | 5.76 to 8.00 % | model from block decks against replica columns, replica extracted | met |
 | sa_offset: offset sigma, 30 samples | at most 15 mV | 6.91 mV (tt) | 5.86 to 6.91 mV | schematic | met |
-| wake_up: header enable to the first correct read | at most 20 ns | 15.89 ns (ss_hot) | 12.29 to 15.89 ns | schematic, replica extracted | met |
+| wake_up: header enable to the first correct read | at most 20 ns | 15.81 ns (ss_hot) | 12.27 to 15.81 ns | schematic, replica extracted | met |
 | retention_leakage: sleep current, 125 C, tt (stretch) | at most 0.5 uA | 0.019 uA | | schematic | met |
 | logic_bench: failures of the trim search's testbench, Icarus | at most 0 | 0 | | RTL and behavioral model | met |
 | flow_violations: routing, DRC and antenna violations of the trim search | at most 0 | 0 | | stock OpenROAD flow, sky130hd | met |
 | flow_setup_slack: worst of slow and fast, 5 % derate | at least 0 ns | 10.82 ns (slow) | | routed, extracted | met |
 | flow_hold_slack: worst of slow and fast, 5 % derate | at least 0 ns | 0.185 ns (fast) | | routed, extracted | met |
 | trim_code (project): final code of the model's search | exactly 6 | 6 | 6 at every corner and sample | model from block decks, replica extracted | met |
-| replica_tsae (project): T_SAE at code 6 in the replica bench, ss_hot and ss_cold | at most 4.4 ns | 4.21 ns (ss_hot) | 3.77 to 4.21 ns | replica extracted | met |
-| bitline_share (project): bench-defined bitline part at code 6 | at least 75 % | 71.9 % (ff_cold) | 71.9 to 79.0 % (sf_cold 74.5) | replica extracted | not met, pending |
+| replica_tsae (project): T_SAE at code 6 in the replica bench, ss_hot and ss_cold | at most 4.4 ns | 4.12 ns (ss_hot) | 3.72 to 4.12 ns | replica extracted | met |
+| first_read_tsae (project): T_SAE of the first read after wake less a steady read's, read bench | within 0.01 ns either way | 0.0014 ns (sf_cold) | -0.0001 to 0.0014 ns | schematic, replica extracted | met |
+| bitline_share (project): bench-defined bitline part at code 6 | at least 75 % | 71.3 % (ff_cold) | 71.3 to 78.4 % (sf_cold 74.0) | replica extracted | not met, pending |
 | write_margin (project): mean minus 5 sigma, 30 cells | at least 100 mV | 315.8 mV (ss_hot) | 315.8 to 556.3 mV | schematic | met |
 | read_margin (project): N-curve margin, mean minus 5 sigma, 30 cells | at least 50 mV | 258.4 mV (sf_cold) | 258.4 to 502.1 mV | schematic | met |
 | pattern_image (project): cells off the expected image | at most 0 | 0 (tt) | | schematic, replica extracted | met |
 | wake_retention (project): cells changed across a wake, wrong reads after it | at most 0 | 0 | 0 at every corner | schematic, replica extracted | met |
 | retention_flips (project): cells flipped in sleep, 125 C | at most 0 | 0 | | schematic | met |
-| replica_column tsae_code6 (drawn block alone) | at most 4.0 ns | 4.09 ns (ss_hot) | 1.45 to 4.09 ns | extracted | not met, pending |
+| replica_column tsae_code6 (drawn block alone) | at most 4.0 ns | 4.07 ns (ss_hot) | 1.43 to 4.07 ns | extracted | not met, pending |
 
-Every figure comes from one run: `.ci/run` on a fresh clone of commit 0bfc5e8 on 2026-12-25,
+Every figure comes from one run: `.ci/run` on a fresh clone of commit 2f6f646 on 2026-12-25,
 pinned to two cores, with an empty HOME and the shared folder beside it, which ran `signoff run`
 whole on both configurations. "Replica extracted" means that the macro's benches used the drawn
 replica column's extracted netlist while every other block was simulated from its schematic. The
-drawn column passes DRC with no violation and LVS with a match, and its area is 6620 um2.
+drawn column passes DRC with no violation and LVS with a match, and its area is 7034 um2.
 
 The read bench splits each read at the replica and each read's energy by supply group. Its first
-read is the first after the wake at the start of its run, and it is the slowest: T_SAE is
-4.29 ns at ss_hot on that read against 4.21 ns on a steady read, and 2.53 against 2.49 ns at tt,
-because the replica's off-cells carry their inner nodes' levels from one read to the next
-(design note: Replica off-cell history). At ss_hot clock to start takes 1.09 ns and SAE to dout
-0.65 ns, and at tt 0.75 and 0.42 ns. At tt the replica column takes 2.20 pJ, the control
-1.22 pJ, the sense amplifiers 0.66 pJ, the data precharge 0.50 pJ, the row decoder 0.29 pJ and the
-dout latches and write drivers 0.23 pJ. The replica bench fits T_SAE at the eight codes as
-1.52 + 6.90/n ns at tt and 2.56 + 12.41/n ns at ss_hot, with a tracking share at code 6 of 40 % and
-42 %. The model's search finds code 6 at every corner and sample. Its required input, from 16
-sense amplifier copies at each pass temperature, is 8.8 to 11.7 mV, and the read path outside
-T_SAE leaves 4.34 to 4.89 ns for T_SAE (4.34 ns at ss, cold). The model's mean T_SAE is 5.8 to
-9.5 % below the transistors' at every corner. Its sigma over mean is 0.48 to 0.74 % at code 0 and
-0.15 to 0.28 % at code 7; against 64 mismatch copies a code (`make spread`, doc/model.md) the
-model's ratio of the two is too large, which `signoff/pending` lists. Over 10,000 model dice at
-each process every die ships at code 6 (doc/model-dice.md, from the first trim samples of a `signoff run` on commit 84f8405). The
+read is the first after the wake at the start of its run. Every select of the replica column is
+high in precharge, which clears the off-cells' inner nodes before each read, so that first read's
+T_SAE lies within 1.4 ps of a steady read's at every corner: 4.193 against 4.193 ns at ss_hot and
+2.471 against 2.471 ns at tt (design note: Replica: off-cell history). The wake bench prints the
+same pair for the first read after its second wake, 4.186 against 4.178 ns at ss_hot and within
+2 ps at the other corners. At ss_hot clock to start takes 1.00 ns and SAE to dout 0.63 ns, and at
+tt 0.69 and 0.40 ns. At tt the replica column takes 2.27 pJ, the control 1.33 pJ, the sense
+amplifiers 0.64 pJ, the data precharge 0.50 pJ, the row decoder 0.28 pJ and the dout latches and
+write drivers 0.23 pJ. The replica bench fits T_SAE at the eight codes as 2.11 + 2.80/n ns at tt
+and 3.63 + 4.81/n ns at ss_hot, with a tracking share at code 6 of 16.5 % and 16.7 %. The model's
+search finds code 6 at every corner and sample. Its required input, from 16 sense amplifier copies
+at each pass temperature, is 4.6 to 11.7 mV, and the read path outside T_SAE leaves 4.38 to
+4.92 ns for T_SAE (4.38 ns at ss, cold). The model's mean T_SAE lies within 5.8 to 8.0 % of the
+transistors' at every corner, worst of the eight codes. Its sigma over mean is 0.46 to 1.10 % at
+code 0 and 0.29 to 0.39 % at code 7. Against 64 mismatch copies a code (`make spread`,
+doc/model.md) the model's ratio of the two lies inside the copies' 90 % interval at tt and ss_hot,
+but each level is 15 to 25 % below the copies', which `signoff/pending` lists. Over 10,000 model
+dice at each process every die ships at code 6 (doc/model-dice.md, from the first trim samples of
+this run). The
 first wake of the wake bench starts with vddp and the bitlines fully discharged at every corner.
 The crossings of the specification's ranges were run outside CI (doc/notes/crossings.md).
 
@@ -243,25 +248,27 @@ and 24 GiB). The CPU minutes of a bench are the sum of its ngspice runs' times, 
 
 | bench | runs in `signoff run` | one run | CPU minutes | peak memory of one run | minutes allowed |
 |---|---|---|---|---|---|
-| pattern | 5 | 8.9 to 12.9 min | 50.5 | 2.5 GiB | 45 |
-| read | 5 | 1.4 to 3.9 min | 10.1 | 2.5 GiB | 15 |
-| wake | 5 | 2.9 to 3.6 min | 16.2 | 2.5 GiB | 15 |
-| trim | 10 (2 samples a corner) | 1.6 to 2.1 min | 18.5 | 3.2 GiB | 20 |
-| replica | 5 | 0.4 to 0.5 min | 2.4 | 0.3 GiB | 10 |
-| offset | 150 (30 samples a corner) | under 0.1 min | 5.5 | 0.1 GiB | 2 |
-| cell | 10 (2 samples a corner) | 0.1 min | 1.1 | 0.2 GiB | 3 |
+| pattern | 5 | 8.4 to 12.1 min | 46.2 | 2.5 GiB | 45 |
+| read | 5 | 2.2 to 2.9 min | 12.3 | 2.5 GiB | 15 |
+| wake | 5 | 2.5 to 2.7 min | 13.1 | 2.5 GiB | 15 |
+| trim | 10 (2 samples a corner) | 2.6 to 3.4 min | 29.3 | 3.3 GiB | 20 |
+| replica | 5 | 0.5 to 0.6 min | 2.6 | 0.3 GiB | 10 |
+| offset | 150 (30 samples a corner) | under 0.1 min | 6.8 | 0.1 GiB | 2 |
+| cell | 10 (2 samples a corner) | 0.1 to 0.2 min | 1.3 | 0.2 GiB | 3 |
 | retention | 1 (125 C) | 0.5 min | 0.5 | 1.7 GiB | 5 |
 | logic | 1 | under 0.1 min | under 0.1 | | 5 |
-| flow | 1 (2 threads) | 2.2 min | not metered, at most 4.4 | | 20 |
+| flow | 1 (2 threads) | 2.3 min | not metered, at most 4.6 | | 20 |
 
 The planted faults rerun their rows (150 offset runs, two replica runs for the MIM fault, five for
-the pass-gate fault, and one logic run) in 8.8 CPU minutes, and the replica column's own
-configuration takes under a minute. The whole run took 60.6 minutes and 116.5 CPU minutes (user
-and system time of `.ci/run`), 54 minutes for the rows and 6 for the faults, and the machine's
-used memory peaked at 7.1 GiB. The five pattern runs take 43 % of the CPU time and set the
-critical path. Fresh clones on all 8 cores, five runs at once, took 30.2 minutes and 126.7 CPU
-minutes (commit 3062635) and 27.6 minutes and 116.0 CPU minutes (commit af2cf1d), each with the
-same figures (design note: CI time).
+the pass-gate fault, five read runs for the uncleared off-cells, and one logic run) in 23.5 CPU
+minutes, 14.0 of them the five read runs, and the replica column's own configuration takes under
+a minute. The whole run took 75.8 minutes and 140.4 CPU minutes (user and system time of
+`.ci/run`), 58 minutes for the rows and 17 for the faults, and the machine's used memory peaked at
+5.6 GiB. The five pattern runs take a third of the CPU time and the longest of them sets the
+critical path. Earlier fresh clones on all 8 cores, five runs at once, took 30.2 minutes and
+126.7 CPU minutes (commit 3062635) and 27.6 minutes and 116.0 CPU minutes (commit af2cf1d), before
+the trim bench's start-path copies, the read deck's tighter step control and the first-read fault
+(design note: CI time).
 
 ## Repository
 

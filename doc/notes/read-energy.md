@@ -25,3 +25,5 @@ The data bitlines still fall about 0.45 V by the time the local wordline closes 
 A partial-swing replica (stage cut-off once it has tripped, where the sub-bitline stays above -0.1 V), a smaller SAE net and output stage, a lighter clock tree and a cut-off of the data wordline at SAE are the next steps. The row stays in `signoff/pending`.
 
 After the read-path change for access time (doc/notes/read-access-slow-corners.md, attempt 7), which was not aimed at energy, a read at tt takes 5.10 pJ: replica column 2.20, control 1.22, sense amplifiers 0.66, data precharge 0.50, row decoder 0.29, dout latches and write drivers 0.23 pJ (the CI run on a fresh clone of commit 5b8bf2c). Against the CI run before the change, the sense amplifiers' part rose by 0.08 pJ (their tail doubled) and the control's fell by 0.07 pJ (it lost two delay inverters and the dout latches' strobe load); neither cause was measured on its own.
+
+With every replica select high in precharge (design note: Replica: off-cell history) a read at tt takes 5.25 pJ: replica column 2.27, control 1.33, sense amplifiers 0.64, data precharge 0.50, row decoder 0.28, dout latches and write drivers 0.23 pJ (the fresh-clone CI run of commit 2f6f646 pinned to two cores, 2026-12-25, whose read deck now runs with a tighter step control, design note: Whole-macro runs, time step across SAE). pre_b now reaches the seven select rows of the column, which the replica-history note gives as the cause of the rise in the replica's and the control's lines.
