@@ -265,10 +265,11 @@ minutes, 14.0 of them the five read runs, and the replica column's own configura
 a minute. The whole run took 75.8 minutes and 140.4 CPU minutes (user and system time of
 `.ci/run`), 58 minutes for the rows and 17 for the faults, and the machine's used memory peaked at
 5.6 GiB. The five pattern runs take a third of the CPU time and the longest of them sets the
-critical path. Earlier fresh clones on all 8 cores, five runs at once, took 30.2 minutes and
-126.7 CPU minutes (commit 3062635) and 27.6 minutes and 116.0 CPU minutes (commit af2cf1d), before
-the trim bench's start-path copies, the read deck's tighter step control and the first-read fault
-(design note: CI time).
+critical path. A fresh clone of commit cf77086 (the documents of this run) on all 8 cores of the
+same machine, five runs at once, exited 0 with the same figures in 45.9 minutes and 173.1 CPU
+minutes, with 13.9 GiB of used memory at the peak: with five runs at once each ngspice run's
+analysis took about 40 % longer than with two, so the CPU minutes of a many-core run exceed the
+two-core figure above (design note: CI time).
 
 ## Repository
 
