@@ -23,7 +23,7 @@ The fresh-clone CI run of commit e5eebf4 took 44 minutes and 217 CPU minutes on 
 
 `.ci/run` on a fresh clone of commit 0bfc5e8, pinned to two cores (`taskset -c 0,1`) with an empty HOME and the shared folder beside it, on an otherwise idle machine of 8 cores (2026-12-25): exit 0 in 60.6 minutes and 116.5 CPU minutes, both configurations SIGNOFF OPEN with only pending rows failing, 193 tests passed, and 7.1 GiB of used memory at the peak. The rows took 54 minutes and the faults 6. The benches' CPU minutes were pattern 50.5, trim 18.5, wake 16.2, read 10.1, offset 5.5, replica 2.4, cell 1.1 and retention 0.5, and the faults 8.8. Every figure of that run equals the one that `signoff run signoff/arntrack.toml` gave on 8 cores in the working folder of commit 84f8405, which differed from it only in the README.
 
-The same check on a fresh clone of commit 3062635 (documents, the model-dice table and a refactor whose decks are byte-identical after 0bfc5e8) on all 8 cores, five runs at once, exited 0 in 30.2 minutes and 126.7 CPU minutes, with the same figures. The CPU minutes run higher there because runs share the cores' hyperthreads, and the machine's used memory peaked at 13.1 GiB. A last fresh clone, of commit af2cf1d (one path and one stop helper shared by the column decks, which stay byte-identical), exited 0 on 8 cores in 27.6 minutes and 116.0 CPU minutes, again with the same figures and 13.1 GiB at the peak.
+The same check on a fresh clone of commit 3062635 (documents, the model-dice table and a refactor whose decks are byte-identical after 0bfc5e8) on all 8 cores, five runs at once, exited 0 in 30.2 minutes and 126.7 CPU minutes, with the same figures. The CPU minutes run higher there with five runs at once (that runs share hyperthreads was assumed, not measured; the machine reports one thread a core), and the machine's used memory peaked at 13.1 GiB. A last fresh clone, of commit af2cf1d (one path and one stop helper shared by the column decks, which stay byte-identical), exited 0 on 8 cores in 27.6 minutes and 116.0 CPU minutes, again with the same figures and 13.1 GiB at the peak.
 
 Later changes added to the run: the model's off-cell parts in the trim bench (commit 62970e1) and its sixteen typed copies of the column's start path with the off-cells' draw (commit b4be3ae), the first-read row on the read bench with its planted fault, whose patch clears no off-cell and whose row reruns the read bench at all five corners (commit 1a6979d), and the read deck's tighter step control (design note: Whole-macro runs, time step across SAE, Read deck). `.ci/run` on a fresh clone of commit 2f6f646, pinned to two cores in the same way on an otherwise idle machine of 8 cores (2026-12-25), exited 0 in 75.8 minutes and 140.4 CPU minutes, both configurations SIGNOFF OPEN with only pending rows failing, 198 tests passed, and 5.6 GiB of used memory at the peak. The rows took 58 minutes and the faults 17. The benches' CPU minutes were pattern 46.2, trim 29.3 (18.5 in the run of commit 0bfc5e8, before the model's off-cell parts and start-path copies), wake 13.1, read 12.3 (10.1 on the old deck), offset 6.8, replica 2.6, cell 1.3 and retention 0.5, and the faults 23.5, of which the first-read fault's five read runs took 14.0. Both limits of the plan still hold, 150 CPU minutes with 9.6 to spare and 90 minutes on two cores with 14 to spare; the first-read fault is the largest single item that a later change could move to a shorter bench, were one to show the slip.
 

@@ -35,7 +35,7 @@ again by ngspice with each cap, and `signoff sim signoff/arntrack.toml trim --co
 
 With the first read after wake a row of its own (T_SAE of the first read less that of a steady
 read, within 0.01 ns), the read deck's default truncation-error bound (`trtol` 7) showed as noise
-larger than the row. The pinned CI run of commit b4be3ae gave -0.0195 ns at ff_cold (T_SAE
+larger than the row. A pinned CI run of commit b4be3ae, cut off by a machine restart after its read runs had ended, gave -0.0195 ns at ff_cold (T_SAE
 1.5062, 1.5142 and 1.5257 ns on the three measured reads of one unchanged word) and -0.0116 ns
 at sf_cold, and adding only `.meas` probes to the deck moved T_SAE at ff_cold by 20 to 40 ps.
 The reads are equal in the circuit: the step that the simulator took across each trip differed
@@ -60,8 +60,8 @@ in ns, and ngspice's analysis time:
 The read deck now takes `trtol=1` with a 50 ps cap: every T_SAE within 1 ps of the reference
 and access within 0.4 ps, for about 1.5 times the old deck's analysis time. The old deck's access
 was 130 ps pessimistic at sf_cold. `trtol=1` at 0.1 ns still left the first read at sf_cold 3 ps
-off, and Gear left access 36 ps off. The analysis times come from runs of five or six at once on
-8 cores. The whole read bench on the new deck (`signoff sim signoff/arntrack.toml read`, five
+off, and Gear left access 36 ps off. The analysis times come from runs of two at once (the old deck) and of five or six at once (the
+others) on 8 cores, so they compare only roughly. The whole read bench on the new deck (`signoff sim signoff/arntrack.toml read`, five
 runs at once, 2026-12-25) gave the first read less a steady read from -0.0001 to +0.0014 ns,
 read access 5.820 ns at ss_hot (5.483 at ss_cold, 4.444 at sf_cold, 3.562 at tt and 2.273 at
 ff_cold) and read energy 5.25 pJ at tt, in 141 to 180 s of analysis a run.
