@@ -27,6 +27,6 @@ The same check on a fresh clone of commit 3062635 (documents, the model-dice tab
 
 Later changes added to the run: the model's off-cell parts in the trim bench (commit 62970e1) and its sixteen typed copies of the column's start path with the off-cells' draw (commit b4be3ae), the first-read row on the read bench with its planted fault, whose patch clears no off-cell and whose row reruns the read bench at all five corners (commit 1a6979d), and the read deck's tighter step control (design note: Whole-macro runs, time step across SAE, Read deck). `.ci/run` on a fresh clone of commit 2f6f646, pinned to two cores in the same way on an otherwise idle machine of 8 cores (2026-12-25), exited 0 in 75.8 minutes and 140.4 CPU minutes, both configurations SIGNOFF OPEN with only pending rows failing, 198 tests passed, and 5.6 GiB of used memory at the peak. The rows took 58 minutes and the faults 17. The benches' CPU minutes were pattern 46.2, trim 29.3 (18.5 in the run of commit 0bfc5e8, before the model's off-cell parts and start-path copies), wake 13.1, read 12.3 (10.1 on the old deck), offset 6.8, replica 2.6, cell 1.3 and retention 0.5, and the faults 23.5, of which the first-read fault's five read runs took 14.0. Both limits of the plan still hold, 150 CPU minutes with 9.6 to spare and 90 minutes on two cores with 14 to spare; the first-read fault is the largest single item that a later change could move to a shorter bench, were one to show the slip.
 
-A fresh clone of commit cf77086, which changes only documents, the datasheet and the model-dice table after 2f6f646, ran on all 8 cores of the same machine with nothing else running (2026-12-25): exit 0 in 45.9 minutes and 173.1 CPU minutes, the same figures, both configurations SIGNOFF OPEN with only pending rows failing, 198 tests passed, and 13.9 GiB of used memory at the peak. The rows took 29 minutes and the faults 16, about as long as on two cores. The CPU minutes run higher than pinned because each ngspice run's analysis took about 40 % longer with five runs at once than with two (read at ss_hot 240 against 167 s, the pattern run at ff_cold 856 against 716 s): pattern 55.3, trim 37.9, read 17.7, wake 15.9, offset 7.7, replica 3.1, cell 1.5, retention 0.7 and the faults 27.3. The machine reports 8 cores of one thread each; what they share underneath, and so the cause of the slowdown, was not measured.
+A fresh clone of commit cf77086, which changes only documents, the datasheet and the model-dice table after 2f6f646, ran on all 8 cores of the same machine with nothing else running (2026-12-25): exit 0 in 45.9 minutes and 173.1 CPU minutes, the same figures, both configurations SIGNOFF OPEN with only pending rows failing, 198 tests passed, and 13.9 GiB of used memory at the peak. The rows took 29 minutes and the faults 16, about as long as on two cores. The CPU minutes run higher than pinned because each ngspice run's analysis took about 40 % longer with five runs at once than with two (read at ss_hot 240 against 167 s, the pattern run at ff_cold 856 against 716 s): pattern 55.3, trim 37.9, read 17.7, wake 15.9, offset 7.7, replica 3.1, cell 1.5, retention 0.7 and the faults 27.3. The machine reports 8 cores of one thread each; what they share underneath, and so the cause of the slowdown, was not measured. A last fresh clone, of commit abbbb1a (notes and pending reasons only after cf77086), run whole on all 8 cores with `CI=true` and an empty HOME (2026-12-25), exited 0 in 51.4 minutes and 198.0 CPU minutes with the same figures and 15.3 GiB of used memory at the peak, so the CPU minutes of an unpinned many-core run vary from run to run and stay above the 150 that the pinned run meets.
 
 In the run of commit 2f6f646 the pattern runs take a third of the CPU time, and their longest (12.1 minutes) sets the critical path on two cores. The specification aims CI at 30 minutes. On two cores that is out of reach at 140.4 CPU minutes. On 8 cores the two fresh clones of commits 3062635 and af2cf1d, before these changes, took 30.2 and 27.6 minutes, so the aim was met there only just, and not in every run.
