@@ -14,6 +14,8 @@ from arntrack.column_decks import (BENCH_CELLS, KLU, PRECHARGE_END_NS, RESET_END
 CODES = range(8)
 ENERGY_CODE = 6
 SHARE_CODE = 6
+# each sub-bitline's level at its stage's trip and its floor in the read
+LEVEL_CODES = (6, 7)
 
 # bench timing, ns
 CYCLE_NS = 20.0
@@ -54,6 +56,7 @@ def probes(label):
         "sae": f"sae{label}",
         "wl1": f"{replica}.wlr1",
         "wl2": f"{replica}.wlr2",
+        "trip1": f"{replica}.x1",
         "trip2": f"{replica}.x2",
         "rbl1": f"{replica}.rbl1",
         "rbl2": f"{replica}.rbl2",
@@ -139,9 +142,14 @@ def code_timing(waves, label, vdd, restore=True):
         sae_off = measure.crossing(time, wave("sae"), half, "fall", after=t_pre) - t_pre
 
     after = time >= settled
-    lowest = min(float(wave("rbl1")[after].min()), float(wave("rbl2")[after].min()))
+    t_trip1 = measure.crossing(time, wave("trip1"), half, "rise", after=t_wl1)
+    levels = {}
+    for stage, trip in ((1, t_trip1), (2, t_trip2)):
+        levels[f"rbl{stage}_trip"] = measure.value_at(time, wave(f"rbl{stage}"), trip)
+        levels[f"rbl{stage}_floor"] = float(wave(f"rbl{stage}")[after].min())
+    lowest = min(levels["rbl1_floor"], levels["rbl2_floor"])
     return {"tsae": t_sae - t_start, "bitline": t_trip2 - t_wl1, "rbl_min": lowest,
-            "sae_off": sae_off, "t_start": t_start}
+            "sae_off": sae_off, "t_start": t_start, **levels}
 
 
 def figures(rows, energy_pj):
@@ -160,6 +168,10 @@ def figures(rows, energy_pj):
         "sae_off_ns": 1e9 * max(row["sae_off"] for row in rows.values()),
         "replica_energy_pj": energy_pj,
     })
+    for code in LEVEL_CODES:
+        for stage in (1, 2):
+            for kind in ("trip", "floor"):
+                result[f"rbl{stage}_{kind}_code{code}_v"] = rows[code][f"rbl{stage}_{kind}"]
     return result
 
 

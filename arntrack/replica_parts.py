@@ -54,16 +54,17 @@ LOWEST_TRIP_V = PREDROP_V + 0.1
 # Trip level spread: copies of stage 1's tripping gate, NAND and buffer, typed from the replica
 # column's own lines, on one slow ramp, precharged as in the column and with reset held off.
 TRIP_COPIES = 16
-TRIP_DEVICES = ("XT1E", "XT1P", "XT1C", "XY1A", "XY1B", "XY1C", "XY1D", "XY1E", "XY1F", "XB1N", "XB1P")
-TRIP_NETS = {"resetb": "vdd", "vddp": "vdd", "rbl1": "rbl", "wlr2": "out"}
+TRIP_DEVICES = ("XT1E", "XT1P", "XT1C", "XY1A", "XY1B", "XY1C", "XY1D", "XY1E", "XY1F", "XB1N", "XB1P",
+                "XK1N", "XK1P")
+TRIP_NETS = {"run2": "vdd", "vddp": "vdd", "rbl1": "rbl", "wlr2": "out"}
 
-# Start path spread: copies of the column's start path (its column select, local wordline driver
-# and the pc load of fifteen more drivers), typed from the replica column's own lines, each driving
-# the gates of eight replica cells as wlr1 does. The drawn column's wire on pc and wlr1 is not in
-# the copies, so their delay is a little short of the column's; only their spread is used.
+# Start path spread: copies of the column's start path (its column select and local wordline
+# driver), typed from the replica column's own lines, each driving the gates of eight replica cells
+# as wlr1 does, with the stage-1 cut-off input held high. The drawn column's wire on pc and wlr1 is
+# not in the copies, so their delay is a little short of the column's; only their spread is used.
 START_COPIES = 16
-START_PREFIXES = ("XCS", "XWD", "XLN", "XLP")
-START_NETS = {"vddp": "vdd", "wlr1": "out"}
+START_PREFIXES = ("XCS", "XWD")
+START_NETS = {"vddp": "vdd", "wlr1": "out", "cut1b": "vdd"}
 START_WINDOW_NS = 3.0
 
 

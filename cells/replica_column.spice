@@ -1,58 +1,34 @@
 * replica column: two-stage dual replica bitline with 3-bit trim and SAE driver
 .subckt replica_column start trim0 trim1 trim2 reset sae pre_b vddp vdd vss
-* start path: the data word's column-select AND and local wordline driver, so wlr1 rises with a data wordline
+* start path: copies of the data word's column-select AND and local wordline driver, sized so
+* that wlr1 reaches 50 % within 0.05 ns of the addressed data wordline at every corner
 * The drawn column's wire on pc, wlr1, wlr2, rbl1 and rbl2 replaces the wire MIMs this netlist
 * used to carry (XCPC, XCWL1, XCWL2, XCW1, XCW2). XCB1 and XCB2 stay, as every data bitline's MIM.
 * The block has no clamp port, and reset asserts no later than the clamps and releases after them.
-* column select, device for device as cells/column_select.spice
+* column select: the data cell's NAND2, its output stage at 0.65 of the data cell's. pc carries
+* only its own driver's NAND3 input and the drawn wire, about a third of a data pc line, so it
+* rises ahead of pc3 and makes up for the heavier wordline below. The third input is tied high
+* because wlr1 ends at its own trip.
 XCSN1 cs_pcb start cs_n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XCSN2 cs_n1 vddp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XCSP1 cs_pcb start vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XCSP2 cs_pcb vddp vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XCSON pc cs_pcb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCSOP pc cs_pcb vddp vddp sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* local wordline driver, device for device as cells/wordline_driver.spice
-XWDN1 wd_wlb pc wd_n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XWDN2 wd_n1 vddp wd_n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XWDN3 wd_n2 vddp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XWDP1 wd_wlb vddp vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWDP2 wd_wlb vddp vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWDP3 wd_wlb pc vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWDPD wlr1 wd_wlb vddp vddp sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XWDND wlr1 wd_wlb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCSON pc cs_pcb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XCSOP pc cs_pcb vddp vddp sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+* local wordline driver at 2.6 times the data cell's: wlr1 carries 60 fF with the drawn wire
+* and the driver's own drains, against 37 fF on a data wordline
+XWDN1 wd_wlb pc wd_n1 vss sky130_fd_pr__nfet_01v8 w=2.18 l=0.15 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+* Stage 1 ends its own wordline: cut1b falls at the trip and takes the spare NAND3 input, so
+* wlr1 falls a few gates after the trip and rbl1 stops short of 0 V. Its 3 um pfet lifts
+* wd_wlb quickly, since each 0.1 ns of cut-off costs about 0.1 V of rbl1 at sf_cold.
+XWDN2 wd_n1 cut1b wd_n2 vss sky130_fd_pr__nfet_01v8 w=2.18 l=0.15 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+XWDN3 wd_n2 vddp vss vss sky130_fd_pr__nfet_01v8 w=2.18 l=0.15 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+XWDP1 wd_wlb vddp vddp vddp sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XWDP2 wd_wlb cut1b vddp vddp sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XWDP3 wd_wlb pc vddp vddp sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XWDPD wlr1 wd_wlb vddp vddp sky130_fd_pr__pfet_01v8 w=7.8 l=0.15 ad=2.262 as=2.262 pd=16.18 ps=16.18
+XWDND wlr1 wd_wlb vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
 XWDCL wlr1 reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* pc load: the pc-input pair of fifteen more wordline drivers, sized as in wordline_driver
-XLN1 vss pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLP1 vddp pc vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLN2 vss pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLP2 vddp pc vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLN3 vss pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLP3 vddp pc vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLN4 vss pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLP4 vddp pc vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLN5 vss pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLP5 vddp pc vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLN6 vss pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLP6 vddp pc vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLN7 vss pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLP7 vddp pc vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLN8 vss pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLP8 vddp pc vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLN9 vss pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLP9 vddp pc vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLN10 vss pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLP10 vddp pc vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLN11 vss pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLP11 vddp pc vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLN12 vss pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLP12 vddp pc vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLN13 vss pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLP13 vddp pc vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLN14 vss pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLP14 vddp pc vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLN15 vss pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLP15 vddp pc vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * thermometer decode, offK = (trim < K); static, so minimum size
 * off1 = NOR3
@@ -166,18 +142,23 @@ XPC1 rbl1 pre_b vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 p
 XT1E t1s pre vddp vddp sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XT1P x1 rbl1 t1s vddp sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XT1C x1 pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* stage 1 NAND3 with precharge and reset: 3.4 um series nfets (0.5 um2) for matching; the
+* stage 1 NAND3 with precharge and run2: 3.4 um series nfets (0.5 um2) for matching; the
 * x1 pfet is off through a read and only sets y1 high, so it is small to keep x1 light
 XY1A y1 x1 y1a vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XY1B y1a pre_b y1b vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
-XY1C y1b resetb vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XY1C y1b run2 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XY1D y1 x1 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XY1E y1 pre_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XY1F y1 resetb vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XY1F y1 run2 vddp vddp sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
 * stage 2 wordline buffer: eight pass-gate gates and 10 fF, as a local wordline driver;
 * 3.4 um pfet and nfet keep both gates at 0.5 um2
 XB1N wlr2 y1 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XB1P wlr2 y1 vddp vddp sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+
+* stage 1 cut-off: a 0.42 um pfet, since x1 is slow and every fF on it delays the trip. x1 is
+* cleared in precharge, so cut1b is high then.
+XK1N cut1b x1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XK1P cut1b x1 vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 2: eight replica cells on rbl2, cell 0 always on
 XRD3 rbl2 vss vss vdd vss replica_cell
@@ -208,4 +189,13 @@ XY2F y2 resetb vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 * SAE output: about 71 fF of sense amplifiers, control and wire
 XB2N sae y2 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XB2P sae y2 vddp vddp sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Stage 2's wordline ends after SAE: run2 falls a gate after SAE and y1 rises, which drops
+* wlr2 and spares rbl2 the rest of its swing. A cut from stage 2's own trip would load the SAE
+* path. Stage 1's cut-off is taken from x1, not y1, so it holds until precharge. The 1.5 um
+* nfet and y1's 3.4 um pfet make the cut quick, and both sit off the SAE path.
+XR2A run2 reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR2B run2 sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XR2C run2 reset r2x vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XR2D r2x sae vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends replica_column

@@ -42,11 +42,11 @@ set start_n {XCSN1 XCSN2 XCSON}
 set driver_p {XWDP3 XWDP2 XWDP1 XWDPD}
 set driver_n {XWDND XWDN1 XWDN2 XWDN3 XWDCL}
 set stage_foot {
-    1 {trip_p {XPC1 XT1P XT1E XY1D XY1E XY1F} trip_n {XT1C XY1A XY1B XY1C} out_p XB1P out_n XB1N}
-    2 {trip_p {XPC2 XT2P XT2E XY2D XY2F} trip_n {XT2C XY2A XY2C} out_p XB2P out_n XB2N}
+    1 {trip_p {XPC1 XT1P XT1E XY1D XY1E XY1F XK1P} trip_n {XT1C XY1A XY1B XY1C XK1N}
+       out_p XB1P out_n XB1N}
+    2 {trip_p {XPC2 XT2P XT2E XY2D XY2F} trip_n {XT2C XY2A XY2C}
+       out_p {XB2P XR2D XR2C} out_n {XB2N XR2B XR2A}}
 }
-set front_p {XLP1 XLP2 XLP3 XLP4 XLP5 XLP6 XLP7 XLP8 XLP9 XLP10 XLP11 XLP12 XLP13 XLP14 XLP15}
-set front_n {XLN1 XLN2 XLN3 XLN4 XLN5 XLN6 XLN7 XLN8 XLN9 XLN10 XLN11 XLN12 XLN13 XLN14 XLN15}
 
 set bar_reach 0.5
 # x and y of each tripping gate are kept a track apart, because they switch in opposite directions
@@ -247,7 +247,7 @@ proc foot_items {plan} {
     global rbl_offset
     return [concat [list [list slot $rbl_offset]] [pfet_group [dict get $plan trip_p]] \
         [nfet_group [dict get $plan trip_n]] \
-        [pfet_group [list [dict get $plan out_p]]] [nfet_group [list [dict get $plan out_n]]]]
+        [pfet_group [dict get $plan out_p]] [nfet_group [dict get $plan out_n]]]
 }
 
 # Each select (XE*) sits left of the cell row that it drives, so an off row's select, which
@@ -279,9 +279,6 @@ dict for {stage plan} $stage_foot {
     lappend segments stage$stage [foot_items $plan]
 }
 lappend floorplan $segments
-
-# the fifteen pc loads, alone in their row so that pc has no long neighbour
-lappend floorplan [list left [concat [pfet_group $front_p] [nfet_group $front_n]]]
 
 # the precharge and reset complements and the thermometer decode (XD*)
 set complements_p {XPRP XRBP}

@@ -14,6 +14,7 @@ TRIM_CODE = 6
 
 # row 15, mux position 3: the far end of the wordline and of the decoder
 ADDRESS = 63
+DATA_WORDLINE = "wl15_3"
 
 # Every read flips every dout bit, the first from dout's reset level of 0, so each access is a
 # measured edge. The first read is the first after the wake at the start of the run, and the
@@ -81,6 +82,23 @@ def deck():
     lines.append(stimulus.worst_meas("front_ns", fronts))
     lines.append(stimulus.worst_meas("tsae_ns", tsaes))
     lines.append(stimulus.worst_meas("back_ns", backs))
+    lines += ["", "* the replica's stage-1 wordline against the addressed data wordline, and the data",
+              "* wordline's fall after SAE"]
+    lags, falls = [], []
+    for read in MEASURED:
+        edge = edges[read]
+        lags.append(f"wordline_lag_{read}")
+        lines.append(f".meas tran wordline_lag_{read} trig v(xdut.{DATA_WORDLINE}) val={{vdd/2}} rise=1 td={edge:.3f}n "
+                     f"targ v(xdut.xreplica.wlr1) val={{vdd/2}} rise=1 td={edge:.3f}n")
+        falls.append(f"wordline_end_{read}")
+        lines.append(f".meas tran wordline_end_{read} trig v(xdut.sae) val={{vdd/2}} rise=1 td={edge:.3f}n "
+                     f"targ v(xdut.{DATA_WORDLINE}) val={{vdd/2}} fall=1 td={edge:.3f}n")
+    lines.append(stimulus.worst_meas("wordline_lag_ns", lags))
+    earliest = lags[0]
+    for other in lags[1:]:
+        earliest = f"min({earliest},{other})"
+    lines.append(f".meas tran wordline_lead_ns param='-{earliest}*1e9'")
+    lines.append(stimulus.worst_meas("wordline_end_ns", falls))
     lines.append(f".meas tran tsae_first_ns param='tsae_{FIRST_READ}*1e9'")
     lines.append(f".meas tran tsae_steady_ns param='tsae_{STEADY_READ}*1e9'")
     lines.append(f".meas tran tsae_first_excess_ns param='(tsae_{FIRST_READ}-tsae_{STEADY_READ})*1e9'")
@@ -103,7 +121,7 @@ def deck():
 
     lines += [
         "",
-        ".save v(clk) v(xdut.start) v(xdut.sae) " + " ".join(f"v(dout{bit})" for bit in range(4)) + " i(vdd) "
+        f".save v(clk) v(xdut.start) v(xdut.sae) v(xdut.{DATA_WORDLINE}) v(xdut.xreplica.wlr1) " + " ".join(f"v(dout{bit})" for bit in range(4)) + " i(vdd) "
         + " ".join(f"i(v.xdut.vmeter_{g})" for g in GROUPS),
         "* a tight truncation-error bound and a 50 ps cap: T_SAE and access within 1 ps of a",
         "* 20 ps run, where the default bound let one read's T_SAE stray by 20 ps from the next's",

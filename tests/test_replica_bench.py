@@ -65,7 +65,7 @@ def test_charge_over_a_bad_window_raises(start, stop):
 # the replica bench's reading of one code
 
 VDD = 1.8
-EVENTS_NS = {"start": 3.3, "wl1": 3.6, "wl2": 4.5, "trip2": 5.3, "sae": 5.45}
+EVENTS_NS = {"start": 3.3, "wl1": 3.6, "trip1": 4.3, "wl2": 4.5, "trip2": 5.3, "sae": 5.45}
 
 
 def code_waves(code=6, rbl_low=0.02):
@@ -78,7 +78,7 @@ def code_waves(code=6, rbl_low=0.02):
     waves[f"v({names['sae']})"] *= ns < 10.0
     waves[f"v({names['pre_b']})"] = VDD * (ns < 9.8)
     waves[f"v({names['rbl1']})"] = np.where((ns > 3.6) & (ns < 10), rbl_low, VDD)
-    waves[f"v({names['rbl2']})"] = np.full_like(time, VDD)
+    waves[f"v({names['rbl2']})"] = np.where((ns > 4.5) & (ns < 10), VDD - 0.1 * (ns - 4.5), VDD)
     return waves
 
 
@@ -88,6 +88,17 @@ def test_code_timing_reads_tsae_bitline_part_and_restore():
     assert row["bitline"] == pytest.approx(1.7e-9, abs=1e-12)
     assert row["rbl_min"] == pytest.approx(0.02)
     assert row["sae_off"] == pytest.approx(0.2e-9, abs=2e-12)
+    assert row["rbl1_trip"] == pytest.approx(0.02)
+    assert row["rbl1_floor"] == pytest.approx(0.02)
+    assert row["rbl2_trip"] == pytest.approx(VDD - 0.08, abs=1e-3)
+    assert row["rbl2_floor"] == pytest.approx(VDD - 0.1 * (10 - 4.5), abs=1e-3)
+
+
+def test_code_timing_with_stage_one_never_tripping_raises():
+    waves = code_waves()
+    waves[f"v({replica_bench.probes(6)['trip1']})"][:] = 0.0
+    with pytest.raises(MeasureError):
+        replica_bench.code_timing(waves, 6, VDD)
 
 
 def test_code_timing_with_sae_before_stage_two_raises():
@@ -111,7 +122,9 @@ def test_figures_fit_shares_and_minimum():
     rows = {}
     for code in range(8):
         tsae = (1.0 + 7.0 / counts[code]) * 1e-9
-        rows[code] = {"tsae": tsae, "bitline": 0.8 * tsae, "rbl_min": -0.01 * code, "sae_off": 0.2e-9}
+        rows[code] = {"tsae": tsae, "bitline": 0.8 * tsae, "rbl_min": -0.01 * code, "sae_off": 0.2e-9,
+                      "rbl1_trip": 0.8 + 0.01 * code, "rbl1_floor": 0.3 - 0.01 * code,
+                      "rbl2_trip": 0.9 + 0.01 * code, "rbl2_floor": 0.4 - 0.01 * code}
     figures = replica_bench.figures(rows, 0.8)
     assert figures["fit_a_ns"] == pytest.approx(1.0)
     assert figures["fit_b_ns"] == pytest.approx(7.0)
@@ -120,3 +133,7 @@ def test_figures_fit_shares_and_minimum():
     assert figures["bitline_share_pct"] == pytest.approx(80.0)
     assert figures["rbl_min_v"] == pytest.approx(-0.07)
     assert figures["replica_energy_pj"] == 0.8
+    assert figures["rbl1_trip_code6_v"] == pytest.approx(0.86)
+    assert figures["rbl1_floor_code7_v"] == pytest.approx(0.23)
+    assert figures["rbl2_trip_code7_v"] == pytest.approx(0.97)
+    assert figures["rbl2_floor_code6_v"] == pytest.approx(0.34)

@@ -150,7 +150,9 @@ def test_start_copy_keeps_the_start_path(tmp_path):
     lines = parts.start_copy_lines()
     assert lines[0] == ".subckt start_copy start out reset vdd vss"
     text = " ".join(lines)
-    assert "XWDPD out wd_wlb vdd vdd sky130_fd_pr__pfet_01v8 w=3.0" in text
+    assert "XWDPD out wd_wlb vdd vdd sky130_fd_pr__pfet_01v8 w=7.8" in text
+    assert "XWDN2 wd_n1 vdd wd_n2 vss" in text
+    assert "cut1b" not in text
     assert text.count("replica_cell") == parts.CELLS
     short = tmp_path / "replica.spice"
     short.write_text("XCSN1 cs_pcb start cs_n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15\n")
