@@ -1,37 +1,41 @@
 * StrongARM sense amplifier with bitline isolation
 .subckt sense_amp dl dlb sae q qb vddp vss
 * isolation: the input gates hold the split once sae rises
-* 2 um lets the input node follow a falling bitline closely enough to see 85% of its split at SAE at ss_cold
-XIL dl sae in vddp sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIR dlb sae inb vddp sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 um is enough for the smaller pair and hold capacitors, which still see about 90% of the split at SAE at the slow corners
+XIL dl sae in vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIR dlb sae inb vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold capacitors: without them the floating gates follow the tail down and the pair starts near threshold
-* 1 um2 is enough against the kick and leaves the isolation path fast
-XHL vss in vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHR vss inb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHL vss in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHR vss inb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* tail enable: two inverters hold the tail off until isolation and precharge are off
+* sae delayed by two inverters
 XD1N saeb sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XD1P saeb sae vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XD1P saeb sae vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD2N fire saeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XD2P fire saeb vddp vddp sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XD2P fire saeb vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* input pair: 2 um2 each gives about 4 mV of pair offset sigma
-XM1 di in tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 dib inb tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail: narrow, so the pair integrates at low overdrive and the latch nfets add little offset;
-* 2 um rather than 1 um for a faster resolve, with the offset sigma still under 7 mV at every corner
-XT tail fire vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input pair: 0.88 um2 each puts the offset sigma just under 10 mV at the worst corner
+XM1 di in tail vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.4 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XM2 dib inb tail vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.4 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
-* latch: the nfets are the second offset term after the pair, so they get 0.6 um2; the pfets add little
-XN1 qb q di vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN2 q qb dib vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP1 qb q vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP2 q qb vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail: the stack conducts only while fire and sae are both high, so it turns on two inverters
+* after sae rises and turns off as sae falls, before fire opens the precharge pfets.
+* 1 um each: a weaker tail moves less charge per read for a small cost in resolve time.
+XS tail sae foot vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT foot fire vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* precharge: restores q, qb and the pair drains well inside the precharge phase
-XC1 q sae vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XC2 qb sae vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XC3 di sae vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XC4 dib sae vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* latch
+XN1 qb q di vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XN2 q qb dib vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XP1 qb q vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2 q qb vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* precharge: the header on sae cuts the supply before the tail turns on, and the pfets on fire
+* open only once the tail is off. di and dib have no precharge pfets of their own: they rise
+* through the latch nfets to a threshold below q and qb, and both fall to 0 V on every read,
+* so neither carries the last decision into the next read.
+XH head sae vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1 q fire head vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2 qb fire head vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sense_amp
