@@ -47,6 +47,10 @@ RAMP_OHMS = 1000
 PREDROP_V = 0.15
 PREDROP_SLOPE = 1.0
 RAMP_TAIL_NS = 1.5
+# Stage 2's ramp starts later, by the time its slope takes for STAGE2_LAG_V, because SAE ends
+# stage 2's wordline through y1: on a shared start, SAE could pull y1 back up before wlr2 had
+# crossed 50 %.
+STAGE2_LAG_V = 0.5
 MAX_TRIP_V = 1.25
 OUTPUT_NODES = {1: "xph{index}.wlr2", 2: "sae_ph{index}"}
 LOWEST_TRIP_V = PREDROP_V + 0.1
@@ -76,8 +80,12 @@ PARTS = ["wordline", "cells", "probes", "trip", "start"] + RAMP_PARTS
 SLOWEST = RAMP_SLOPES.index(min(RAMP_SLOPES))
 
 
-def ramp_stop_ns(slope):
-    return RAMP_NS + PREDROP_V / PREDROP_SLOPE + (MAX_TRIP_V - PREDROP_V) / slope + RAMP_TAIL_NS
+def ramp_stop_ns(slope, lag_ns=0.0):
+    return RAMP_NS + lag_ns + PREDROP_V / PREDROP_SLOPE + (MAX_TRIP_V - PREDROP_V) / slope + RAMP_TAIL_NS
+
+
+def stage2_lag_ns(slope):
+    return STAGE2_LAG_V / slope
 
 
 def stop_ns(part):
@@ -86,7 +94,8 @@ def stop_ns(part):
 
 def _end_ns(part):
     if part in RAMP_PARTS:
-        return ramp_stop_ns(RAMP_SLOPES[RAMP_PARTS.index(part)])
+        slope = RAMP_SLOPES[RAMP_PARTS.index(part)]
+        return ramp_stop_ns(slope, stage2_lag_ns(slope))
     if part == "trip":
         return ramp_stop_ns(RAMP_SLOPES[SLOWEST])
     if part == "cells":
@@ -105,12 +114,12 @@ def _held_columns(label):
     return [f"pw{label}"] + [f"po{label}{index}" for index in range(HOLD_LEVELS[label][1])]
 
 
-def _column(name, start, sae_load=False, trim="lo lo lo"):
+def _column(name, start, sae_load=False, trim="lo lo lo", subckt="replica_column"):
     """One replica column, at code 0 unless its trim pins are given, with its own precharge
     driver, so that every column's pre_b has settled before its ramps; no part here lets its cells
     discharge their own sub-bitline."""
     lines = [f"xdpr{name} pre_b_n pre_b_{name} vdd 0 bench_driver",
-             f"x{name} {start} {trim} reset sae_{name} pre_b_{name} vdd vdd 0 replica_column"]
+             f"x{name} {start} {trim} reset sae_{name} pre_b_{name} vdd vdd 0 {subckt}"]
     if sae_load:
         lines += [f"x{name}sa{index} vdd vdd sae_{name} q_{name}{index} qb_{name}{index} vdd 0 sense_amp"
                   for index in range(SENSE_AMPS_PER_SAE)]
@@ -118,12 +127,13 @@ def _column(name, start, sae_load=False, trim="lo lo lo"):
     return lines
 
 
-def _ramp(name, node, slope, vdd):
-    """From RAMP_NS, a quick drop by PREDROP_V, then a fall at slope to ground, behind the source
-    resistance."""
-    knee = RAMP_NS + PREDROP_V / PREDROP_SLOPE
+def _ramp(name, node, slope, vdd, lag_ns=0.0):
+    """From RAMP_NS and the lag, a quick drop by PREDROP_V, then a fall at slope to ground, behind
+    the source resistance."""
+    begin = RAMP_NS + lag_ns
+    knee = begin + PREDROP_V / PREDROP_SLOPE
     end = knee + (vdd - PREDROP_V) / slope
-    return [f"v{name} {name}_src 0 pwl(0 {{vdd}} {RAMP_NS}n {{vdd}} {knee:.4f}n {{vdd - {PREDROP_V}}} "
+    return [f"v{name} {name}_src 0 pwl(0 {{vdd}} {begin:.4f}n {{vdd}} {knee:.4f}n {{vdd - {PREDROP_V}}} "
             f"{end:.4f}n 0)",
             f"r{name} {name}_src {node} {RAMP_OHMS}"]
 
@@ -141,6 +151,30 @@ def trip_copy_lines(schematic=ROOT / "cells" / "replica_column.spice"):
         raise ValueError(f"replica column lacks {', '.join(missing)}")
     return [".subckt trip_copy rbl out pre pre_b vdd vss", *(devices[name] for name in TRIP_DEVICES),
             ".ends trip_copy"]
+
+
+def uncut_column_lines(netlist):
+    """Subcircuit replica_column_uncut, with the replica column's ports: the column of the run's
+    netlist, drawn and extracted or schematic, device for device, with every gate on the stage-1
+    cut-off held high. A sub-bitline held below the trip level trips stage 1 as soon as
+    precharge ends, and the cut-off would then keep wlr1 low."""
+    lines, inside, cut = [], False, False
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", "replica_column"]:
+            lines.append(" ".join([".subckt", "replica_column_uncut", *fields[2:]]))
+            inside = True
+        elif inside and fields[:1] == [".ends"]:
+            lines.append(".ends replica_column_uncut")
+            break
+        elif inside and fields:
+            if fields[0].upper().startswith("X") and len(fields) > 5 and "fet" in fields[5] and fields[2] == "cut1b":
+                fields[2] = "vddp"
+                cut = True
+            lines.append(" ".join(fields))
+    if not (inside and cut and lines[-1].startswith(".ends")):
+        raise ValueError("the netlist lacks the replica column or its stage-1 cut-off")
+    return lines
 
 
 def start_copy_lines(schematic=ROOT / "cells" / "replica_column.spice"):
@@ -177,15 +211,16 @@ def shared_lines():
     return lines
 
 
-def part_lines(vdd, part):
+def part_lines(vdd, part, netlist):
     """Lines of one part, to follow the shared pins."""
     if part in RAMP_PARTS:
-        # handover: both sub-bitlines of one column ramped at once, start low
+        # handover: both sub-bitlines of one column ramped, stage 2 later, start low
         index = RAMP_PARTS.index(part)
         name = f"ph{index}"
-        lines = ["", f"* stage handovers on a {RAMP_SLOPES[index]} V/ns ramp"] + _column(name, "lo", sae_load=True)
-        for stage in (1, 2):
-            lines += _ramp(f"r{index}_{stage}", f"x{name}.rbl{stage}", RAMP_SLOPES[index], vdd)
+        slope = RAMP_SLOPES[index]
+        lines = ["", f"* stage handovers on a {slope} V/ns ramp"] + _column(name, "lo", sae_load=True)
+        for stage, lag_ns in ((1, 0.0), (2, stage2_lag_ns(slope))):
+            lines += _ramp(f"r{index}_{stage}", f"x{name}.rbl{stage}", slope, vdd, lag_ns)
         return lines
 
     if part == "trip":
@@ -208,12 +243,15 @@ def part_lines(vdd, part):
         # off-cells draw into their inner nodes, which precharge left at 0 V. Held at the supply,
         # this is the off-cells' draw in a read; held at half the supply, an off-cell's inner node
         # charges to the sub-bitline's level, which gives its capacitance.
-        lines = []
+        # The columns held at half the supply are the uncut copy, whose wlr1 stays up although
+        # stage 1 trips; it is typed from the run's own column, so q keeps its drawn wire.
+        lines = ["", "* the replica column without its stage-1 cut-off"] + uncut_column_lines(netlist)
         for label, (level, columns) in HOLD_LEVELS.items():
             lines += ["", f"* held at {level:g} x vdd: on-cells at code 7, then off-cells at code 0"]
+            subckt = "replica_column" if label == FULL else "replica_column_uncut"
             for name in _held_columns(label):
                 trim = "hi hi hi" if name.startswith("pw") else "lo lo lo"
-                lines += _column(name, "start", trim=trim)
+                lines += _column(name, "start", trim=trim, subckt=subckt)
                 lines += [f"vhold{name} {name}_rbl1 0 {{{level:g} * vdd}}",
                           f"rhold{name} {name}_rbl1 x{name}.rbl1 {HOLD_OHMS}"]
         return lines
@@ -273,7 +311,7 @@ def deck(header, netlist, vdd, title, lines, probes, stop, settings=()):
 def run(folder, header, netlist, vdd, name, title="arntrack replica parts", settings=(), extra=None):
     """Every parts deck in the run folder, and any extra decks given as {part: (lines, probes,
     stop_ns)}; returns the waves of each."""
-    decks = {part: (part_lines(vdd, part), saved(part), stop_ns(part)) for part in PARTS}
+    decks = {part: (part_lines(vdd, part, netlist), saved(part), stop_ns(part)) for part in PARTS}
     decks.update(extra or {})
     runs = []
     for part, (lines, probes, stop) in decks.items():

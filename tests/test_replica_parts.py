@@ -158,3 +158,24 @@ def test_start_copy_keeps_the_start_path(tmp_path):
     short.write_text("XCSN1 cs_pcb start cs_n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15\n")
     with pytest.raises(ValueError):
         parts.start_copy_lines(short)
+
+
+def test_uncut_column_holds_the_cut_off_gates_high(tmp_path):
+    lines = parts.uncut_column_lines(parts.ROOT / "cells" / "replica_column.spice")
+    assert lines[0].startswith(".subckt replica_column_uncut start trim0 trim1 trim2 reset sae pre_b")
+    assert lines[-1] == ".ends replica_column_uncut"
+    text = "\n".join(lines)
+    assert "XWDN2 wd_n1 vddp wd_n2 vss" in text
+    assert "XWDP2 wd_wlb vddp vddp vddp" in text
+    # the inverter still drives its own output
+    assert "XK1N cut1b x1 vss vss" in text
+    extracted = tmp_path / "cells.spice"
+    extracted.write_text(".subckt replica_column start vddp vss\n"
+                         "X4 vddp cut1b wd_wlb vddp sky130_fd_pr__pfet_01v8 ad=0.87 w=3 l=0.15\n"
+                         "Cw12 cut1b net_1 3.3e-18\n.ends\n")
+    assert parts.uncut_column_lines(extracted)[1:3] == [
+        "X4 vddp vddp wd_wlb vddp sky130_fd_pr__pfet_01v8 ad=0.87 w=3 l=0.15", "Cw12 cut1b net_1 3.3e-18"]
+    without = tmp_path / "replica.spice"
+    without.write_text(".subckt replica_column start\nXA a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    with pytest.raises(ValueError):
+        parts.uncut_column_lines(without)
