@@ -47,10 +47,10 @@ RAMP_OHMS = 1000
 PREDROP_V = 0.15
 PREDROP_SLOPE = 1.0
 RAMP_TAIL_NS = 1.5
-# Stage 2's ramp starts later, by the time its slope takes for STAGE2_LAG_V, because SAE ends
-# stage 2's wordline through y1: on a shared start, SAE could pull y1 back up before wlr2 had
-# crossed 50 %.
-STAGE2_LAG_V = 0.5
+# Stage 2's ramp starts STAGE2_LAG_NS later, because SAE ends stage 2's wordline through y1: on a
+# shared start, SAE could pull y1 back up before wlr2 had crossed 50 %. Stage 1's handover takes
+# at most about 0.6 ns on these ramps.
+STAGE2_LAG_NS = 1.5
 MAX_TRIP_V = 1.25
 OUTPUT_NODES = {1: "xph{index}.wlr2", 2: "sae_ph{index}"}
 LOWEST_TRIP_V = PREDROP_V + 0.1
@@ -84,9 +84,6 @@ def ramp_stop_ns(slope, lag_ns=0.0):
     return RAMP_NS + lag_ns + PREDROP_V / PREDROP_SLOPE + (MAX_TRIP_V - PREDROP_V) / slope + RAMP_TAIL_NS
 
 
-def stage2_lag_ns(slope):
-    return STAGE2_LAG_V / slope
-
 
 def stop_ns(part):
     return clear_of_grid(_end_ns(part))
@@ -95,7 +92,7 @@ def stop_ns(part):
 def _end_ns(part):
     if part in RAMP_PARTS:
         slope = RAMP_SLOPES[RAMP_PARTS.index(part)]
-        return ramp_stop_ns(slope, stage2_lag_ns(slope))
+        return ramp_stop_ns(slope, STAGE2_LAG_NS)
     if part == "trip":
         return ramp_stop_ns(RAMP_SLOPES[SLOWEST])
     if part == "cells":
@@ -219,7 +216,7 @@ def part_lines(vdd, part, netlist):
         name = f"ph{index}"
         slope = RAMP_SLOPES[index]
         lines = ["", f"* stage handovers on a {slope} V/ns ramp"] + _column(name, "lo", sae_load=True)
-        for stage, lag_ns in ((1, 0.0), (2, stage2_lag_ns(slope))):
+        for stage, lag_ns in ((1, 0.0), (2, STAGE2_LAG_NS)):
             lines += _ramp(f"r{index}_{stage}", f"x{name}.rbl{stage}", slope, vdd, lag_ns)
         return lines
 

@@ -202,10 +202,12 @@ first build's netlists and a few scratch decks of the kit's models. Four faults 
      - Data wordlines pass through the column-select AND but the replica start did not, so every
        data bitline integrates 0.2 ns less than the replica assumes and loses about 90 mV of split.
      - medium
-     - The replica start passes through a device-for-device copy of the column select and the
-       local wordline driver, with fifteen driver inputs and the column wire on its output.
-     - trim bench split at every corner; ``tests/test_replica_copies.py`` keeps the copy equal to
-       the data path's cells
+     - The replica start passes through a copy of the column select and the local wordline driver,
+       sized so that its wordline rises with the data wordline (third version).
+     - trim bench split at every corner; ``tests/test_replica_copies.py`` keeps the copy's devices,
+       connections and lengths equal to the data path's cells; the read bench's rows
+       ``replica_wordline_lag`` and ``replica_wordline_lead`` hold the replica's wordline within
+       0.05 ns of the data wordline
      - yes
 
 Review of the third plan
@@ -214,8 +216,8 @@ Review of the third plan
 The third version of the plan (an energy-first periphery, and the first read after wake inside
 the access budget) was read with the second build's netlists, a net-by-net energy ledger of one
 read at tt and scratch decks of the replica column alone. Five faults held. The energy-first
-periphery is not built yet, so the tests of R13 to R16 do not exist yet and those rows are in
-``signoff/pending``.
+periphery is built except the wordline end at the column selects, which was tried and reverted
+(R15), and the block benches of the last levers (R16).
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +238,9 @@ periphery is not built yet, so the tests of R13 to R16 do not exist yet and thos
        (about 0.55 pJ for both at tt), and the swing target is dropped.
      - replica bench prints each sub-bitline's level at its trip and its floor at codes 6 and 7 at
        every corner; read bench replica line
-     - no
+     - yes: the replica bench prints ``rbl1_trip_code6_v`` to ``rbl2_floor_code7_v``, and the
+       project row ``replica_energy`` holds the replica line with the planted fault
+       ``replica_no_cutoff``; the row is unmet, so it and its fault are in ``signoff/pending``
    * - R14
      - A stage-2 cut taken from its own trip lands on the SAE path and adds 0.09 ns to T_SAE at tt
        and 0.15 ns at ss_hot, while wlr2 still falls after SAE.
@@ -247,7 +251,8 @@ periphery is not built yet, so the tests of R13 to R16 do not exist yet and thos
        read after wake against a steady read
      - partly: the read bench's row ``first_read_tsae`` holds the first read after wake within
        0.01 ns of a steady read at every corner, with the planted fault ``replica_no_clear``, and
-       the wake bench prints ``tsae_first_ns`` and ``tsae_steady_ns``; the cut is not built
+       the wake bench prints ``tsae_first_ns`` and ``tsae_steady_ns``; the replica bench's T_SAE
+       and fit at ss_hot include both cut-offs
    * - R15
      - Ending the data wordline within two gates of SAE puts SAE, or a copy of it, on all 64 local
        wordline NANDs, about 110 fF that switch every read to save at most 0.1 pJ.
@@ -255,7 +260,8 @@ periphery is not built yet, so the tests of R13 to R16 do not exist yet and thos
      - The local wordlines end through the four column-select gates with saeb as a third input,
        and the replica's start copy gets the same input.
      - read bench precharge line and access at ss_hot, with the wordline's fall after SAE printed
-     - no
+     - partly: the read bench prints ``wordline_end_ns``; the third input was built and reverted,
+       because the control's saeb line cost 0.08 pJ more than the bitlines saved
    * - R16
      - The energy lines sit below their own floors (pre and the stage gates, the SAE net, the
        scaled start copy, the data bitlines and the handover crossover), so the read comes to about
@@ -264,7 +270,9 @@ periphery is not built yet, so the tests of R13 to R16 do not exist yet and thos
      - Every line is budgeted at its floor (2.98 pJ in all), and the last 0.5 pJ is named as levers
        to try at block level, with read_energy left pending with its analysis if none closes it.
      - read bench per-line meters; a ledger of the built version; block benches of each lever
-     - no
+     - partly: the read bench prints each group's line, the project row ``sense_energy`` holds the
+       sense amplifiers' line with the planted fault ``sense_amp_late_tail``, and the read-energy
+       note holds the ledger; the levers' block benches are not built
    * - R17
      - The CPU budget does not close: the other rows take 107 CPU minutes before trim and faults,
        faults rerun at every corner take about 35, and the project's own loaded run took 328 CPU
