@@ -115,25 +115,29 @@ rises, and clk may be at either level while wake rises.
 ## Operation
 
 Master-slave flip-flops take the address, din, cs and we at the rising clock edge and hold them
-for the whole cycle. On a read the control takes the addressed mux position's four columns out
-of precharge and raises wl_en. A column-select gate ANDs wl_en with the mux position's
-predecode, and the local wordline driver of the addressed row and position (a NAND3 of the two
-row predecodes and that column select) opens the four cells of the word. The other twelve
+for the whole cycle. The din flip-flops run on a clock gated by the write request, so din and the
+write drivers stay still through a read. On a read the control takes the addressed mux position's
+four columns out of precharge and raises wl_en. A column-select gate ANDs wl_en with the mux
+position's predecode, and the local wordline driver of the addressed row and position (a NAND3 of
+the two row predecodes and that column select) opens the four cells of the word. The other twelve
 columns stay precharged, because no other wordline opens.
 
-The same control edge starts the replica column through a device-for-device copy of the column
-select and the local wordline driver, with the same load on the column select's output, so the
-replica's stage-1 wordline rises with the data wordline. Stage 1's wordline carries its eight
-replica cells as a local wordline carries its four bitcells. The n on-cells (the select acts on
-each cell's pull-down) discharge sub-bitline rbl1. Every select is also high in precharge, so each
-off-cell's inner node is cleared before a read and the first read after wake takes as long as any
-other (design note: Replica, off-cell history). A dynamic pfet trips when rbl1 is |Vtp| below
-vddp, and a NAND3 and a buffer raise stage 2's wordline. Stage 2's fall trips an identical pfet,
-and a NAND2 and the SAE inverter drive SAE into the four sense amplifiers. SAE closes the sense
-amplifiers' isolation, fires them and ends the wordline. Each dout latch is a NAND SR latch on its
-sense amplifier's two outputs, so dout follows as soon as the amplifier resolves. Four inverters
-after SAE the read request clears and precharge restores the bitlines. A write opens the local
-wordline and the write driver for the high phase of the clock.
+The same control edge starts the replica column through copies of the column select and the local
+wordline driver, sized so that the replica's stage-1 wordline reaches 50 % within 0.05 ns of the
+addressed data wordline at every corner. Stage 1's wordline carries its eight replica cells as a
+local wordline carries its four bitcells. The n on-cells (the select acts on each cell's
+pull-down) discharge sub-bitline rbl1. Every select is also high in precharge, so each off-cell's
+inner node is cleared before a read and the first read after wake takes as long as any other
+(design note: Replica, off-cell history). A dynamic pfet trips when rbl1 is |Vtp| below vddp, a
+NAND3 and a buffer raise stage 2's wordline, and an inverter on the trip ends stage 1's own
+wordline through a spare input of its driver copy. Stage 2's fall trips an identical pfet, and a
+NAND2 and the SAE inverter drive SAE into the four sense amplifiers. A gate after SAE, stage 2's
+wordline ends as well. SAE closes the sense amplifiers' isolation, fires them and ends the
+wordline. Each sense amplifier's tail turns off before its precharge pfets open at the end of a
+read. Each dout latch is a NAND SR latch on its sense amplifier's two outputs, so dout follows as
+soon as the amplifier resolves. A few gates after SAE the read request clears and precharge
+restores the bitlines and both sub-bitlines. A write opens the local wordline and the write
+driver for the high phase of the clock.
 
 Sleep is entered with clk low and no access running. Whenever wake is low, the always-on logic
 asserts a reset level that clears the cs and we flip-flops, holds precharge on, wl_en and the
@@ -203,10 +207,10 @@ rows and parts in `signoff/pending` are still open.
 | bench | deck | circuit | figures |
 |---|---|---|---|
 | pattern | `benches/pattern.sp` | whole macro, 64 cycles at 20 ns, trim code 6, din driven to the inverse word on every read | correct_bits, image_errors |
-| read | `benches/read.sp` | whole macro at 50 MHz, word 63 (row 15, mux 3), writes and reads of 1111, 0000 and 1111 from the wake at the start of the run, trim code 6, a 0 V meter in each supply group | access_ns (worst of all three reads, the first after wake included), tsae_first_ns, tsae_steady_ns, tsae_first_excess_ns (the first less the third), energy_pj and energy_row_pj, energy_precharge_pj, energy_replica_pj, energy_sense_pj, energy_dout_pj, energy_control_pj, energy_rest_pj (the second and third reads) |
+| read | `benches/read.sp` | whole macro at 50 MHz, word 63 (row 15, mux 3), writes and reads of 1111, 0000 and 1111 from the wake at the start of the run, trim code 6, a 0 V meter in each supply group | access_ns (worst of all three reads, the first after wake included), tsae_first_ns, tsae_steady_ns, tsae_first_excess_ns (the first less the third), wordline_lag_ns and wordline_lead_ns (the replica's stage-1 wordline after and ahead of the data wordline, 50 % points), wordline_end_ns (SAE to the data wordline's fall), energy_pj and energy_row_pj, energy_precharge_pj, energy_replica_pj, energy_sense_pj, energy_dout_pj, energy_control_pj, energy_rest_pj (the second and third reads) |
 | wake | `benches/wake.sp` | whole macro: vdd ramp with wake low, a wake from the decayed periphery, writes, a 5 us sleep with clk high, a second wake, reads at t_wake | wake_ns, wake_errors, asleep_vddp_v, asleep_bitline_v, tsae_first_ns and tsae_steady_ns (the first read after the second wake and the read after it) |
 | trim | `arntrack/trim_bench.py` | the model's search at the corner's process from block decks at 1.62 V, -40 C and 125 C (replica parts, a data column read from a clock edge through the control to its dout latch, 16 sense amplifier copies for the required input), the model against replica columns at the eight codes, then K = 8 mismatch copies of replica column and data column at the code found | code, flag, cold_code, hot_code, and at each pass the offset, required input, clock to start, SAE to dout and T_SAE limit, split_mv, tsae_sigma_pct, tsae_error_pct, model_tsae_code0_ns to model_tsae_code7_ns, tsae_code0_ns to tsae_code7_ns, model_sigma_code0_pct, model_sigma_code7_pct |
-| replica | `arntrack/replica_bench.py` | one replica column at each of the codes 0 to 7, a deck each, with the four sense amplifiers and the control's input on SAE | tsae_code0_ns to tsae_code7_ns, fit_a_ns, fit_b_ns, tracking_share_pct, bitline_share_pct, rbl_min_v, replica_energy_pj |
+| replica | `arntrack/replica_bench.py` | one replica column at each of the codes 0 to 7, a deck each, with the four sense amplifiers and the control's input on SAE | tsae_code0_ns to tsae_code7_ns, fit_a_ns, fit_b_ns, tracking_share_pct, bitline_share_pct, rbl_min_v, each sub-bitline's level at its stage's trip and its floor at codes 6 and 7 (rbl1_trip_code6_v to rbl2_floor_code7_v), replica_energy_pj |
 | spread | `arntrack/spread_bench.py` (`spread/spread.toml`, outside CI) | the replica's parts deck for the model, then 64 mismatch copies of the replica column at code 0 and 64 at code 7, in decks of eight | model_sigma_code0_pct, sigma_code0_pct and its 90 % interval, the same at code 7, sigma_ratio with its interval, model_sigma_ratio, model_ratio_inside, the model's and the copies' mean T_SAE at both codes |
 | cell | `benches/cell.sp` | 30 mismatch copies of the bitcell | write_margin_mv, read_margin_mv |
 | offset | `benches/offset.sp` | one sense amplifier with isolation, fed like a bitline, input staircase from -150 to 150 mV, in 3 mV steps from -60 to 60 mV and 15 mV steps outside | offset_mv |

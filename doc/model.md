@@ -13,9 +13,9 @@ T_SAE(n) = t_wl + sum over the two stages of [ t_fall(n) + t_h(S_n) ]
 | t_wl | start 50 % to wlr1 50 % | a replica column at code 7 whose rbl1 is held at the supply through 100 ohm, so nothing trips |
 | i_on(t) | an on-cell's current from its wordline's rise | the same column's hold current over eight |
 | i_off(t) | the current that an off-cell draws into its inner node q from its wordline's rise | four columns at code 0 held the same way: what each hold carries beyond its one on-cell, over seven, averaged over the four |
-| C_q | the capacitance of an off-cell's q | two columns at code 0 held at half the supply: the charge that each off-cell draws, over that level |
+| C_q | the capacitance of an off-cell's q | two columns at code 0 held at half the supply: the charge that each off-cell draws, over that level. These columns are the run's own column netlist with the stage-1 cut-off's gates tied high, since a sub-bitline at half the supply trips stage 1 as soon as precharge ends |
 | t_fall(n) | wordline 50 % to rbl's crossing of the trip drop | the fall below, from the turn-on table, the cell deck and the capacitance probe |
-| t_h(S) | rbl's crossing of the trip drop to the next wordline's (or SAE's) 50 % | a replica column whose rbl1 and rbl2 are driven through 1 kohm by ramps of five slopes (0.085 to 6 V/ns) |
+| t_h(S) | rbl's crossing of the trip drop to the next wordline's (or SAE's) 50 % | a replica column whose rbl1 and rbl2 are driven through 1 kohm by ramps of five slopes (0.085 to 6 V/ns), rbl2's starting 1.5 ns later so that SAE, which ends stage 2's wordline through y1, comes after wlr2 has risen |
 
 A cell's select gates its pull-down, so at code n - 1 a stage has n on-cells and 8 - n off-cells, and every select is high in precharge, which clears every cell's q to 0 V before each read (design note: Replica, off-cell history). In a read an off-cell's pass gate opens with the wordline, so its q first draws charge from rbl. Once rbl has fallen to q, q follows rbl down and gives charge back. The fall is the charge balance of the sub-bitline, with dV its drop below the supply and Q the charge in each off-cell's q:
 
@@ -33,7 +33,7 @@ Each part runs in a deck of its own (`replica_parts.PARTS`), since a deck's time
 
 The trip drop dV_trip is the handover's transfer point, the drop at which the stage output switches on the slowest ramp (0.085 V/ns). The tripping gate's output is a dynamic node with no DC level, so a slow ramp takes the place of a DC sweep. Any fixed level would do, since t_h is measured from the same level.
 
-For example, at tt the decks gave t_wl = 0.53 ns, dV_trip = 0.75 V, C_RBL = 102 fF, I_cell = 25.2 uA at no drop, C_q = 6.6 fF, and 8.5 fC drawn by each off-cell over the table on a held sub-bitline. At code 6 (n = 7) stage 1 fell to its trip in 0.65 ns from its wordline's 50 % point and handed over in 0.35 ns, and the model's T_SAE came to 2.50 ns against 2.42 ns for the transistors (+3.5 %). The table gives the model's T_SAE in ns at each code, with its error against the replica bench's transistors in brackets. The parts decks were run in a scratch folder with the header and netlists of a `signoff sim signoff/arntrack.toml replica --corner C` run of the same column, whose T_SAE they are compared with, without mismatch, on 2026-12-25.
+For example, at tt the decks of commit 62970e1, before the stage cut-offs and the resized start copy, gave t_wl = 0.53 ns, dV_trip = 0.75 V, C_RBL = 102 fF, I_cell = 25.2 uA at no drop, C_q = 6.6 fF, and 8.5 fC drawn by each off-cell over the table on a held sub-bitline. At code 6 (n = 7) stage 1 fell to its trip in 0.65 ns from its wordline's 50 % point and handed over in 0.35 ns, and the model's T_SAE came to 2.50 ns against 2.42 ns for the transistors (+3.5 %). The table gives the model's T_SAE in ns at each code, with its error against the replica bench's transistors in brackets. The parts decks were run in a scratch folder with the header and netlists of a `signoff sim signoff/arntrack.toml replica --corner C` run of the same column, whose T_SAE they are compared with, without mismatch, on 2026-12-25.
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
 |---|---|---|---|---|---|---|---|---|
