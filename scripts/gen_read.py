@@ -28,6 +28,12 @@ ENERGY_READS = [3, 5]
 STEADY_READ = 5
 
 
+def interval(name, trigger, trigger_edge, target, target_edge, edge, trigger_ahead_ns=0.0):
+    """A .meas of the time from one node's 50 % crossing to another's, both after the read's edge."""
+    return (f".meas tran {name} trig v({trigger}) val={{vdd/2}} {trigger_edge}=1 td={edge - trigger_ahead_ns:.3f}n "
+            f"targ v({target}) val={{vdd/2}} {target_edge}=1 td={edge:.3f}n")
+
+
 def deck():
     sequencer = stimulus.Sequencer(FIRST_EDGE_NS, PERIOD_NS)
     edges = [sequencer.access(kind, address, value) for kind, address, value in CYCLES]
@@ -61,8 +67,7 @@ def deck():
         for bit in range(4):
             name = f"access_{read}_{bit}"
             names.append(name)
-            lines.append(f".meas tran {name} trig v(clk) val={{vdd/2}} rise=1 td={edge - 1:.3f}n "
-                         f"targ v(dout{bit}) val={{vdd/2}} cross=1 td={edge:.3f}n")
+            lines.append(interval(name, "clk", "rise", f"dout{bit}", "cross", edge, trigger_ahead_ns=1))
     lines.append(stimulus.worst_meas("access_ns", names))
 
     lines += ["", "* the access split at the replica: clock to start, T_SAE, SAE to dout"]
@@ -70,15 +75,12 @@ def deck():
     for read in MEASURED:
         edge = edges[read]
         fronts.append(f"front_{read}")
-        lines.append(f".meas tran front_{read} trig v(clk) val={{vdd/2}} rise=1 td={edge - 1:.3f}n "
-                     f"targ v(xdut.start) val={{vdd/2}} rise=1 td={edge:.3f}n")
+        lines.append(interval(f"front_{read}", "clk", "rise", "xdut.start", "rise", edge, trigger_ahead_ns=1))
         tsaes.append(f"tsae_{read}")
-        lines.append(f".meas tran tsae_{read} trig v(xdut.start) val={{vdd/2}} rise=1 td={edge:.3f}n "
-                     f"targ v(xdut.sae) val={{vdd/2}} rise=1 td={edge:.3f}n")
+        lines.append(interval(f"tsae_{read}", "xdut.start", "rise", "xdut.sae", "rise", edge))
         for bit in range(4):
             backs.append(f"back_{read}_{bit}")
-            lines.append(f".meas tran back_{read}_{bit} trig v(xdut.sae) val={{vdd/2}} rise=1 "
-                         f"td={edge:.3f}n targ v(dout{bit}) val={{vdd/2}} cross=1 td={edge:.3f}n")
+            lines.append(interval(f"back_{read}_{bit}", "xdut.sae", "rise", f"dout{bit}", "cross", edge))
     lines.append(stimulus.worst_meas("front_ns", fronts))
     lines.append(stimulus.worst_meas("tsae_ns", tsaes))
     lines.append(stimulus.worst_meas("back_ns", backs))
@@ -88,11 +90,10 @@ def deck():
     for read in MEASURED:
         edge = edges[read]
         lags.append(f"wordline_lag_{read}")
-        lines.append(f".meas tran wordline_lag_{read} trig v(xdut.{DATA_WORDLINE}) val={{vdd/2}} rise=1 td={edge:.3f}n "
-                     f"targ v(xdut.xreplica.wlr1) val={{vdd/2}} rise=1 td={edge:.3f}n")
+        lines.append(interval(f"wordline_lag_{read}", f"xdut.{DATA_WORDLINE}", "rise", "xdut.xreplica.wlr1", "rise",
+                              edge))
         falls.append(f"wordline_end_{read}")
-        lines.append(f".meas tran wordline_end_{read} trig v(xdut.sae) val={{vdd/2}} rise=1 td={edge:.3f}n "
-                     f"targ v(xdut.{DATA_WORDLINE}) val={{vdd/2}} fall=1 td={edge:.3f}n")
+        lines.append(interval(f"wordline_end_{read}", "xdut.sae", "rise", f"xdut.{DATA_WORDLINE}", "fall", edge))
     lines.append(stimulus.worst_meas("wordline_lag_ns", lags))
     earliest = lags[0]
     for other in lags[1:]:
