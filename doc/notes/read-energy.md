@@ -62,3 +62,7 @@ A net-by-net ledger of one read at tt on commit 3a5d4aa, made with the shared en
 | row decoder | 0.32 | 0.28 | pc3 0.13, wl15_3 0.12 |
 | sense amplifiers | 0.25 | 0.26 | |
 | dout latches, write drivers | 0.17 | 0.20 | dout pins 0.021 each |
+
+## Next on this version
+
+The largest lines left are in the drawn column. pre_b runs 52 fF of wire through every row of the replica layout, and a layout that keeps the select rows' precharge input on a short local line would take most of it out of the control's 0.28 pJ on pre_b. run2 carries 21 fF of wire from stage 2's foot to stage 1's NAND3, and the NOR could sit beside that NAND3. The start copy's wordline driver is 2.6 times a data driver only because wlr1 carries its drawn spine, so a shorter spine would let the copy shrink. pre drives the two 8 um series pfets of the tripping gates, which set the trip speed, so they can only shrink with a faster tripping gate. None of these was tried.
