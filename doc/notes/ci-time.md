@@ -30,3 +30,5 @@ Later changes added to the run: the model's off-cell parts in the trim bench (co
 A fresh clone of commit cf77086, which changes only documents, the datasheet and the model-dice table after 2f6f646, ran on all 8 cores of the same machine with nothing else running (2026-12-25): exit 0 in 45.9 minutes and 173.1 CPU minutes, the same figures, both configurations SIGNOFF OPEN with only pending rows failing, 198 tests passed, and 13.9 GiB of used memory at the peak. The rows took 29 minutes and the faults 16, about as long as on two cores. The CPU minutes run higher than pinned because each ngspice run's analysis took about 40 % longer with five runs at once than with two (read at ss_hot 240 against 167 s, the pattern run at ff_cold 856 against 716 s): pattern 55.3, trim 37.9, read 17.7, wake 15.9, offset 7.7, replica 3.1, cell 1.5, retention 0.7 and the faults 27.3. The machine reports 8 cores of one thread each; what they share underneath, and so the cause of the slowdown, was not measured. A last fresh clone, of commit abbbb1a (notes and pending reasons only after cf77086), run whole on all 8 cores with `CI=true` and an empty HOME (2026-12-25), exited 0 in 51.4 minutes and 198.0 CPU minutes with the same figures and 15.3 GiB of used memory at the peak, so the CPU minutes of an unpinned many-core run vary from run to run and stay above the 150 that the pinned run meets.
 
 In the run of commit 2f6f646 the pattern runs take a third of the CPU time, and their longest (12.1 minutes) sets the critical path on two cores. The specification aims CI at 30 minutes. On two cores that is out of reach at 140.4 CPU minutes. On 8 cores the two fresh clones of commits 3062635 and af2cf1d, before these changes, took 30.2 and 27.6 minutes, so the aim was met there only just, and not in every run.
+
+`.ci/run` on a fresh clone of commit cf24b36 (the energy-first periphery), pinned to two cores with an empty HOME and the shared folder beside it, on an otherwise idle machine (2026-12-25): exit 0 in 96.0 minutes and 185.6 CPU minutes, arntrack SIGNOFF OPEN with only pending rows failing, replica_column SIGNOFF PASS, 201 tests passed, and 5.6 GiB of used memory at the peak. The benches' CPU minutes were pattern 59.0, trim 35.1, wake 17.8, read 16.3, offset 8.8, replica 2.9, cell 1.7 and retention 0.7, and the faults 37.7 (two new faults of one read run each, 8.0 of them). Every bench took about 30 % longer than in the pinned run of commit 2f6f646, the cell and retention benches too, whose circuits did not change, and one cell deck of this run (10.7 s) took 7.5 s alone on one core right after it. So most of the rise is the machine's, not the design's, and scaled by the cell bench's ratio of 1.31 the run comes to about 140 CPU minutes. The budget of 150 CPU minutes and 90 minutes on two cores is not shown by this run, and it was not repeated.
