@@ -227,14 +227,15 @@ rows and parts in `signoff/pending` are still open.
 | flow | `arntrack/flow_bench.py` | the stock OpenROAD flow on `rtl/trim_search.sv` (`flow/`, sky130hd, 20 ns clock), then timing of the routed design at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate | violations, setup_slack_ns, hold_slack_ns |
 
 `signoff/replica_column.toml` checks the drawn replica column alone (DRC, LVS, extraction and
-T_SAE at code 6 from `benches/replica_column.sp`). Six planted faults are patches in
-`tests/faults/`: the sense amplifier's input pair at logic-gate size (sa_offset), the replica's
+T_SAE at code 6 from `benches/replica_column.sp`). Eight planted faults are patches in
+`tests/faults/`: the sense amplifier's input pair at logic-gate size (sa_offset), the sense
+amplifier's tail turned off only after its precharge pfets open (sense_energy), the replica's
 sub-bitline capacitors drawn 8 um square (replica_tsae), the replica cell's pass gates 1 um long
-(bitline_share, listed in `signoff/pending` because that row already misses at two corners), the
-replica's cell selects with their precharge input tied high, so that no off-cell is cleared
-before a read (first_read_tsae), a broken sub-bitline spine in the layout script (lvs) and the
-trim search without its guard code (logic_bench). The three replica netlist faults redraw the
-column from the patched netlist.
+(bitline_share), the replica's cell selects with their precharge input tied high, so that no
+off-cell is cleared before a read (first_read_tsae), the stage-1 cut-off input tied high
+(replica_energy, listed in `signoff/pending` because that row already misses), a broken
+sub-bitline spine in the layout script (lvs) and the trim search without its guard code
+(logic_bench). The four replica netlist faults redraw the column from the patched netlist.
 
 The pattern bench writes test word k (k = 0 to 15) at row k and mux position k mod 4, 0101 on even
 rows and 1010 on odd rows, reads all sixteen back, then writes and reads the inverse. Every input
