@@ -84,7 +84,6 @@ def ramp_stop_ns(slope, lag_ns=0.0):
     return RAMP_NS + lag_ns + PREDROP_V / PREDROP_SLOPE + (MAX_TRIP_V - PREDROP_V) / slope + RAMP_TAIL_NS
 
 
-
 def stop_ns(part):
     return clear_of_grid(_end_ns(part))
 

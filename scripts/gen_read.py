@@ -95,10 +95,7 @@ def deck():
         falls.append(f"wordline_end_{read}")
         lines.append(interval(f"wordline_end_{read}", "xdut.sae", "rise", f"xdut.{DATA_WORDLINE}", "fall", edge))
     lines.append(stimulus.worst_meas("wordline_lag_ns", lags))
-    earliest = lags[0]
-    for other in lags[1:]:
-        earliest = f"min({earliest},{other})"
-    lines.append(f".meas tran wordline_lead_ns param='-{earliest}*1e9'")
+    lines.append(stimulus.worst_meas("wordline_lead_ns", [f"-{lag}" for lag in lags]))
     lines.append(stimulus.worst_meas("wordline_end_ns", falls))
     lines.append(f".meas tran tsae_first_ns param='tsae_{FIRST_READ}*1e9'")
     lines.append(f".meas tran tsae_steady_ns param='tsae_{STEADY_READ}*1e9'")
