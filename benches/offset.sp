@@ -1,21 +1,17 @@
-sense amplifier offset: staircase search on the bitline split
+sense amplifier offset: tracking search on a read-shaped bitline split
 
 .include $ROOT/macro/bench.spice
 
-.param tcycle=3n drop=0.2 fine=3m coarse=15m
-.param cycles={6 + 41 + 6}
-.func stair(k) {k < 6 ? -0.15 + coarse*k : (k < 47 ? -0.06 + fine*(k - 6) : 0.075 + coarse*(k - 47))}
+.param tcycle=20n window=0.3n
+.func step(read) {max(64m*pow(0.5, read), 3m)}
 
 vsupply vddp 0 {vdd}
 
-* read shape: both bitlines fall 200 mV from vddp and split by the staircase, one step a cycle.
-* It climbs in 3 mV steps from -60 to +60 mV, where a sound amplifier flips, and in 15 mV steps
-* outside that out to -150 and +150 mV. The wide span keeps a badly matched amplifier measurable,
-* so it fails the row rather than voiding the run, and the coarse steps keep the run short.
-vramp ramp 0 pulse(0 1 0.2n 0.8n 0.2n 1.8n {tcycle})
-bstair stair 0 v = {stair(floor(time/{tcycle}))}
-bbl blsrc 0 v = {vdd} - v(ramp)*({drop} - 0.5*v(stair))
-bblb blbsrc 0 v = {vdd} - v(ramp)*({drop} + 0.5*v(stair))
+* read shape: between reads both bitlines sit at vddp, as the precharge leaves them. On a read one
+* bitline falls by the split over 0.8 ns and holds until SAE, while the other stays at vddp.
+vramp ramp 0 pulse(0 1 0.2n 0.8n 0.2n 2.6n {tcycle})
+bbl blsrc 0 v = {vdd} - v(ramp)*max(-v(split), 0)
+bblb blbsrc 0 v = {vdd} - v(ramp)*max(v(split), 0)
 
 * bitlines: kit pfets from the sources, 90 fF each with the mux and driver junctions
 xdrive bl 0 blsrc vddp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -27,22 +23,39 @@ cwireb blb 0 8f
 
 * mux position 0 selected, the other bitlines idle high, write driver idle high
 xmux bl vddp vddp vddp blb vddp vddp vddp 0 0 0 0 0 vddp vddp vddp dl dlb vddp vddp vddp 0 column_mux
+cdl dl 0 5f
+cdlb dlb 0 5f
 
-* SAE: the bench inverter is a sixth of the SAE driver, and with 5 fF of wire its edge is a little slower than in the macro
-vsaein saein 0 pulse({vdd} 0 1.8n 100p 100p 0.75n {tcycle})
-xsaedrive saein sae vddp 0 bench_driver
+* SAE: a quarter of the replica column's SAE inverter and of the SAE net's 20 fF, one amplifier's share
+vsaein saein 0 pulse(0 {vdd} 1.8n 100p 100p 0.9n {tcycle})
+xsaebuffer saein saeb vddp 0 bench_driver
+xsaedrive saeb sae vddp 0 bench_sae_driver
 csae sae 0 5f
 
 xsa dl dlb sae q qb vddp 0 sense_amp
+cq q 0 2f
+cqb qb 0 2f
 xlatch q qb 0 dout vddp 0 dout_latch
 .ic v(xlatch.m)=0 v(xlatch.mb)={vdd}
 
-bsplit split 0 v = v(q) - v(qb)
-.save v(split) v(stair)
-.tran 20p {cycles*tcycle}
+* search: after each read the split moves against dout, by 64 mV halved each read down to 3 mV,
+* then by 3 mV a read. The split then cycles between the read that first turns to 1 on the way up
+* and the one that first turns to 0 on the way down, the two switch points of a staircase.
+vupdate update 0 pulse(0 1 5n 20p 20p 0.28n {tcycle})
+csplit split 0 1p
+bsplit 0 split i = -1p*step(floor(time/{tcycle}))/{window}*v(update)*tanh((v(dout) - 0.5*{vdd})/50m)
+.ic v(split)=0
 
-* the highest step read as 0 and the lowest read as 1; either missing voids the run
-.meas tran read0_max FIND v(stair) WHEN v(split)='-0.1*vdd' FALL=LAST
-.meas tran read1_min FIND v(stair) WHEN v(split)='0.1*vdd' RISE=1
-.meas tran offset_mv param='500*(read0_max + read1_min)'
+* the decision rests on a few millivolts, so tighten reltol instead of capping the step through
+* the 17 ns of precharge in each cycle
+.options reltol=1e-4
+.save v(split) v(dout)
+.tran 20p 462.005n 0 1n
+
+* the split of reads 12 to 23, by when it cycles between the switch points; the offset is their middle
+.meas tran up_switch MAX v(split) FROM=240n TO=461.8n
+.meas tran down_switch MIN v(split) FROM=240n TO=461.8n
+.meas tran up_switch_mv param='1000*up_switch'
+.meas tran down_switch_mv param='1000*down_switch'
+.meas tran offset_mv param='500*(up_switch + down_switch)'
 .end

@@ -10,3 +10,9 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26
 cwire a vss 10f
 cnext y vss 2f
 .ends bench_load
+
+* one amplifier's share of the replica column's SAE inverter (3.4/6.0), for single sense amplifier benches
+.subckt bench_sae_driver a y vdd vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends bench_sae_driver

@@ -38,3 +38,13 @@ def test_deck_has_a_search_per_copy():
     assert text.count(" sense_amp\n") == 3
     assert ".temp -40" in text
     assert f".tran 20p {offset_copies.stop_ns():.3f}n" in text
+
+
+def test_deck_lowers_one_bitline_a_read():
+    text = offset_copies.deck("header.spice", "cells.spice", "bench.spice", 125, 1.62, copies=2)
+    sources = [line for line in text.splitlines() if line.startswith(("bbl", "bblb"))]
+    assert len(sources) == 4
+    assert "bbl0 blsrc0 0 v = {vdd} - v(ramp)*max(-v(split0), 0)" in sources
+    assert "bblb0 blbsrc0 0 v = {vdd} - v(ramp)*max(v(split0), 0)" in sources
+    assert f"pulse(0 1 0.2n 0.8n 0.2n 2.6n {offset_copies.CYCLE_NS}n)" in text
+    assert offset_copies.CYCLE_NS == 20.0

@@ -217,11 +217,11 @@ rows and parts in `signoff/pending` are still open.
 | pattern | `benches/pattern.sp` | whole macro, 64 cycles at 20 ns, trim code 6, din driven to the inverse word on every read | correct_bits, image_errors |
 | read | `benches/read.sp` | whole macro at 50 MHz, word 63 (row 15, mux 3), writes and reads of 1111, 0000 and 1111 from the wake at the start of the run, trim code 6, a 0 V meter in each supply group | access_ns (worst of all three reads, the first after wake included), tsae_first_ns, tsae_steady_ns, tsae_first_excess_ns (the first less the third), wordline_lag_ns and wordline_lead_ns (the replica's stage-1 wordline after and ahead of the data wordline, 50 % points), wordline_end_ns (SAE to the data wordline's fall), energy_pj and energy_row_pj, energy_precharge_pj, energy_replica_pj, energy_sense_pj, energy_dout_pj, energy_control_pj, energy_rest_pj (the second and third reads) |
 | wake | `benches/wake.sp` | whole macro: vdd ramp with wake low, a wake from the decayed periphery, writes, a 5 us sleep with clk high, a second wake, reads at t_wake | wake_ns, wake_errors, asleep_vddp_v, asleep_bitline_v, tsae_first_ns and tsae_steady_ns (the first read after the second wake and the read after it) |
-| trim | `arntrack/trim_bench.py` | the model's search at the corner's process from block decks at 1.62 V, -40 C and 125 C (replica parts, a data column read from a clock edge through the control to its dout latch, 16 sense amplifier copies for the required input), the model against replica columns at the eight codes, then K = 8 mismatch copies of replica column and data column at the code found | code, flag, cold_code, hot_code, and at each pass the offset, required input, clock to start, SAE to dout and T_SAE limit, split_mv, tsae_sigma_pct, tsae_error_pct, model_tsae_code0_ns to model_tsae_code7_ns, tsae_code0_ns to tsae_code7_ns, model_sigma_code0_pct, model_sigma_code7_pct |
+| trim | `arntrack/trim_bench.py` | the model's search at the corner's process from block decks at 1.62 V, -40 C and 125 C (replica parts, a data column read from a clock edge through the control to its dout latch, 16 sense amplifier copies for the required input, read as in the offset bench and searched by halving steps over six reads), the model against replica columns at the eight codes, then K = 8 mismatch copies of replica column and data column at the code found | code, flag, cold_code, hot_code, and at each pass the offset, required input, clock to start, SAE to dout and T_SAE limit, split_mv, tsae_sigma_pct, tsae_error_pct, model_tsae_code0_ns to model_tsae_code7_ns, tsae_code0_ns to tsae_code7_ns, model_sigma_code0_pct, model_sigma_code7_pct |
 | replica | `arntrack/replica_bench.py` | one replica column at each of the codes 0 to 7, a deck each, with the four sense amplifiers and the control's input on SAE | tsae_code0_ns to tsae_code7_ns, fit_a_ns, fit_b_ns, tracking_share_pct, bitline_share_pct, rbl_min_v, each sub-bitline's level at its stage's trip and its floor at codes 6 and 7 (rbl1_trip_code6_v to rbl2_floor_code7_v), replica_energy_pj |
 | spread | `arntrack/spread_bench.py` (`spread/spread.toml`, outside CI) | the replica's parts deck for the model, then 64 mismatch copies of the replica column at code 0 and 64 at code 7, in decks of eight | model_sigma_code0_pct, sigma_code0_pct and its 90 % interval, the same at code 7, sigma_ratio with its interval, model_sigma_ratio, model_ratio_inside, the model's and the copies' mean T_SAE at both codes |
 | cell | `benches/cell.sp` | 30 mismatch copies of the bitcell | write_margin_mv, read_margin_mv |
-| offset | `benches/offset.sp` | one sense amplifier with isolation, fed like a bitline, input staircase from -150 to 150 mV, in 3 mV steps from -60 to 60 mV and 15 mV steps outside | offset_mv |
+| offset | `benches/offset.sp` | one sense amplifier with its column mux and dout latch, the split applied as in a read: both bitlines at vddp through the precharge phase of a 20 ns cycle, then one falls by the split while the other stays at vddp; after each read the split steps against dout, 64 mV halved each read down to 3 mV, then 3 mV a read, for 24 reads | up_switch_mv and down_switch_mv (the highest and lowest split of reads 12 to 23, where the read turns to 1 on the way up and to 0 on the way down), offset_mv (their middle) |
 | retention | `benches/retention.sp` | array, header, clamps and always-on logic in sleep at 125 C | leakage_ua, header_ua, flipped_cells |
 | logic | `arntrack/logic_bench.py` | Icarus: `rtl/trim_search.sv` around `rtl/arntrack_behavioral.sv` (`benches/logic/trim_search_tb.sv`), the review's cases, resets in every state with an X check on every output, both sides of the access limit, the model's dice and 300 random dice against `model/sense.py` | failures |
 | flow | `arntrack/flow_bench.py` | the stock OpenROAD flow on `rtl/trim_search.sv` (`flow/`, sky130hd, 20 ns clock), then timing of the routed design at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate | violations, setup_slack_ns, hold_slack_ns |
