@@ -284,3 +284,24 @@ periphery is built except the wordline end at the column selects, which was trie
      - README table of CPU minutes and peak memory per bench from a fresh-clone run, and one
        fresh-clone run pinned to two cores with its wall time
      - yes
+
+Found on the built macro
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 22 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - exists
+   * - R18
+     - The offset bench lowered both bitlines 200 mV, unlike a read, and hid 15 to 20 mV of offset
+       sigma.
+     - high
+     - Read-shaped offset bench. Latch nfets 1.2 um wide, input pair 0.5 um long.
+     - offset bench, ``sa_offset``
+     - yes

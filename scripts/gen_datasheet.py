@@ -924,14 +924,17 @@ def write_datasheet(data, run_name, replica_folder):
     doc.caption(f"Read testbench, {pretty(sources['read'])}")
     doc.paragraph(
         f"Read energy is the supply energy of one read cycle at {1e3 / timing['read']['period']:g} MHz, "
-        "averaged over two reads in which every dout bit flips, and split by the charge through a 0 V "
-        "source in each supply group of the periphery. The specification judges it at tt only, so the "
-        "other corners are shown for reference and are not judged.")
+        "averaged over two reads of the word at address 63, each right after a write that inverts that "
+        "word, so that every dout bit flips. It is split by the charge through a 0 V source in each "
+        "supply group of the periphery. Reads that change the address draw more, and miss the limit as "
+        "well. The specification judges read energy at tt only, so the other corners are shown for "
+        "reference and are not judged.")
     doc.image("energy_tt.png", "read energy by supply group at tt")
     doc.caption(f"Read energy by supply group at tt, read testbench, {pretty(sources['read'])}")
 
     write_trim(doc, data)
     write_sense(doc, data)
+    write_offset(doc, data)
     write_area(doc, data, replica_folder)
     write_rows(doc, data)
     return "\n".join(doc.lines).rstrip() + "\n"
@@ -1065,6 +1068,23 @@ def write_trim(doc, data):
 
 def pass_code(code):
     return "none" if code < 0 else f"{code:g}"
+
+
+def write_offset(doc, data):
+    row, run = data["rows"]["sa_offset"], data["run"]
+    values = [entry for entry in run.values if entry["row"] == "sa_offset"]
+    if not values:
+        raise RunError(f"{run.spec / 'values.csv'} has no sa_offset value")
+    doc.paragraph("### Sense amplifier offset")
+    doc.paragraph(
+        "The offset testbench applies the split as a read does. Both bitlines sit at vddp through the "
+        "precharge phase of a 20 ns cycle, and on a read one of them falls by the split while the other "
+        "stays at vddp. After each read the split steps against dout until it cycles between the two "
+        "splits at which the read changes, and the offset is their middle.")
+    table = [[entry["where"], f"{entry['value']:.2f} ({'met' if within(row, entry['value']) else 'not met'})"]
+             for entry in values]
+    doc.table(["corner", f"offset sigma, mV ({limit_text(row)})"], table)
+    doc.caption(f"Offset testbench, {pretty(data['sources']['offset'])}")
 
 
 def write_sense(doc, data):

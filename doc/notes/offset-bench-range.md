@@ -9,3 +9,7 @@ The staircase now spans -150 to +150 mV in 3 mV steps, still 101 cycles, so the 
 ## Coarse steps outside the sound amplifier's range
 
 To save CI time the staircase later kept its 3 mV steps only from -60 to +60 mV, where every sound amplifier flips, and takes 15 mV steps outside, 53 cycles in place of 101. The offset sigma at tt stayed 6.91 mV over 30 samples, with every sample's offset unchanged (`signoff sim signoff/arntrack.toml offset --corner tt --samples 30`, 2026-12-25). A badly matched amplifier still gives a figure anywhere in the span, only quantized more coarsely outside the middle.
+
+The staircase has since given way to a search on a read-shaped split, since the 200 mV drop on
+both bitlines hid most of the amplifier's offset (design note: Sense amplifier, offset under a
+read's input).

@@ -7,3 +7,8 @@ The tail is now two 1 um nfets in series, one on sae and one on fire (sae after 
 The pair (2.2/0.4), the latch, the isolation pfets (1 um) and the hold capacitors are sized for an offset sigma just under 10 mV at the worst corner, against 15 mV in the specification: 9.64 mV at tt, 9.53 at ff_cold, 9.06 at sf_cold, 8.38 at ss_hot and 8.12 mV at ss_cold (offset bench at each corner on commit 255ca38). The gate on sae is 4.3 um per amplifier, half of the old 8.6 um. In the read bench at tt the amplifiers take 0.26 pJ, and SAE to dout is 0.62 ns at ss_hot against 0.63 ns before. In a scratch bench of the amplifier alone the inputs see 91.5 % of the bitline split at SAE at ss_cold and 89.8 % at ss_hot, against 92.5 and 91.2 % before, which was checked only there.
 
 The planted fault sense_amp_late_tail moves the upper tail nfet's gate to fire, so the tail turns off only as fire falls, after the pfets on fire have opened. The amplifiers' line then rises to 0.31 pJ at tt (read bench on a patched copy of commit 2a7eada), above the row's 0.3 pJ, but only by 0.008 pJ, and about 40 % of the rise is the extra gate on fire rather than the crowbar itself.
+
+The offset figures above came from the offset bench of that time, which lowered both bitlines by
+200 mV. Applied as a read applies it, the split showed 14.8 to 19.7 mV on this amplifier, and the
+latch nfets and the input pair were resized (design note: Sense amplifier, offset under a read's
+input).
