@@ -40,7 +40,7 @@ extracted netlist.
 | function_typical: checkerboard and inverse, whole circuit, tt | at least 128 bits | 128 (tt) | | schematic, replica extracted | met |
 | function: the same at every corner | at least 128 bits | 128 | 128 at every corner | schematic, replica extracted | met |
 | read_access: clock to dout, every read, the first after wake included | at most 6 ns | 5.37 ns (ss_hot) | 2.02 to 5.37 ns (ss_cold 5.00) | schematic, replica extracted | met |
-| read_energy: per read at 50 MHz, tt | at most 2.5 pJ | 4.30 pJ (tt) | | schematic, replica extracted | not met, pending |
+| read_energy: per read at 50 MHz, tt, averaged over two reads of the word at address 63, each right after a write that inverts it, so every dout bit flips; reads that change the address draw more | at most 2.5 pJ | 4.30 pJ (tt) | | schematic, replica extracted | not met, pending |
 | bitline_split: mean minus 5 sigma at SAE, trimmed code | at least 100 mV | 296.9 mV (ss_hot) | 296.9 to 527.2 mV | schematic, replica extracted | met |
 | tsae_spread: sigma over mean of T_SAE, trimmed code | at most 6 % (stretch 3 %) | 0.61 % (ss_cold) | 0.18 to 0.61 % | schematic, replica extracted | met, stretch met |
 | model_agreement: model's mean T_SAE against the transistors, worst of eight codes | at most 15 % | 7.70 % (ss_hot) | 3.22 to 7.70 % | model from block decks against replica columns, replica extracted | met |
