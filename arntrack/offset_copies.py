@@ -12,9 +12,9 @@ COPIES = 16
 CYCLES = 6
 FIRST_STEP_V = 0.064
 
-# reads as in the offset bench: both bitlines at the supply through the precharge phase of a
-# 20 ns cycle, then one of them falls by the split over 0.8 ns and the other stays put; the
-# sense amplifier fires from 1.8 ns in each cycle
+# Reads as in the offset bench. Both bitlines sit at the supply through the precharge phase of a
+# 20 ns cycle, then one of them falls by the split over 0.8 ns and the other stays put. The sense
+# amplifier fires from 1.8 ns in each cycle.
 CYCLE_NS = 20.0
 SAE_NS = 1.8
 SAE_WIDTH_NS = 1.0

@@ -52,7 +52,7 @@ bsplit 0 split i = -1p*step(floor(time/{tcycle}))/{window}*v(update)*tanh((v(dou
 .save v(split) v(dout)
 .tran 20p 462.005n 0 1n
 
-* the split of reads 12 to 23, by when it cycles between the switch points; the offset is their middle
+* highest and lowest split of reads 12 to 23, by when the split cycles between the switch points
 .meas tran up_switch MAX v(split) FROM=240n TO=461.8n
 .meas tran down_switch MIN v(split) FROM=240n TO=461.8n
 .meas tran up_switch_mv param='1000*up_switch'

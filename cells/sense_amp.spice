@@ -15,8 +15,9 @@ XD1P saeb sae vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XD2N fire saeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD2P fire saeb vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* input pair: on a read both inputs sit near vddp, where the pair integrates at a high overdrive.
-* The 0.5 um channel halves its own share of the offset for about 40 ps of resolve time at ss_hot.
+* input pair: on a read both inputs sit near vddp, where the pair integrates at a high overdrive
+* and gives little gain. The 0.5 um channel takes the offset sigma from about 12 to about 10 mV
+* for about 40 ps of resolve time at ss_hot.
 XM1 di in tail vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XM2 dib inb tail vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
@@ -26,9 +27,9 @@ XM2 dib inb tail vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.5 ad=0.638 as=0.638 pd=4.
 XS tail sae foot vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT foot fire vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* latch: with that little gain ahead of them the latch nfets' mismatch reaches the input almost
-* undivided, and it sets the levels that di and dib rise to between reads. 1.2 um wide they bring
-* the offset sigma from 15 to 20 mV down to about 10 mV at every corner, for 5 fJ a read at tt.
+* latch: behind that little gain the latch nfets' mismatch reaches the input nearly undivided, and
+* it sets the levels that di and dib rise to between reads. At 0.8 um wide the offset sigma was 15
+* to 20 mV, and 1.2 um takes it to about 12 mV for about 4 fJ a read at tt.
 XN1 qb q di vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XN2 q qb dib vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XP1 qb q vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
