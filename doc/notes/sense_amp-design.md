@@ -58,3 +58,9 @@ The held cases use the offset bench's shape. In the read case, one bitline stays
 ## Runs
 
 The offset figures come from `signoff sim signoff/arntrack.toml offset --corner C --samples 30` at each corner on 2026-12-23, and they are the same as in the CI run that the README names. The resolve times come from scratch decks of one sense amplifier without mismatch, run the same day outside CI.
+
+## Later
+
+This note records the first cut. A read leaves the inputs near vddp, not 200 mV below it, since
+only one bitline falls. Applied that way the split showed far more offset, and the bench and the
+amplifier's sizes changed (design note: Sense amplifier, offset under a read's input).
