@@ -39,13 +39,13 @@ extracted netlist.
 |---|---|---|---|---|---|
 | function_typical: checkerboard and inverse, whole circuit, tt | at least 128 bits | 128 (tt) | | schematic, replica extracted | met |
 | function: the same at every corner | at least 128 bits | 128 | 128 at every corner | schematic, replica extracted | met |
-| read_access: clock to dout, every read, the first after wake included | at most 6 ns | 5.37 ns (ss_hot) | 2.02 to 5.37 ns (ss_cold 5.00) | schematic, replica extracted | met |
-| read_energy: per read at 50 MHz, tt, averaged over two reads of the word at address 63, each right after a write that inverts it, so every dout bit flips; reads that change the address draw more | at most 2.5 pJ | 4.30 pJ (tt) | | schematic, replica extracted | not met, pending |
-| bitline_split: mean minus 5 sigma at SAE, trimmed code | at least 100 mV | 296.9 mV (ss_hot) | 296.9 to 527.2 mV | schematic, replica extracted | met |
+| read_access: clock to dout, every read, the first after wake included | at most 6 ns | 5.43 ns (ss_hot) | 2.05 to 5.43 ns (ss_cold 5.05) | schematic, replica extracted | met |
+| read_energy: per read at 50 MHz, tt, averaged over two reads of the word at address 63, each right after a write that inverts it, so every dout bit flips; reads that change the address draw more | at most 2.5 pJ | 4.32 pJ (tt) | | schematic, replica extracted | not met, pending |
+| bitline_split: mean minus 5 sigma at SAE, trimmed code | at least 100 mV | 295.3 mV (ss_hot) | 295.3 to 525.2 mV | schematic, replica extracted | met |
 | tsae_spread: sigma over mean of T_SAE, trimmed code | at most 6 % (stretch 3 %) | 0.61 % (ss_cold) | 0.18 to 0.61 % | schematic, replica extracted | met, stretch met |
 | model_agreement: model's mean T_SAE against the transistors, worst of eight codes | at most 15 % | 7.70 % (ss_hot) | 3.22 to 7.70 % | model from block decks against replica columns, replica extracted | met |
-| sa_offset: offset sigma, 30 samples | at most 15 mV | 9.64 mV (tt) | 8.12 to 9.64 mV | schematic | met |
-| wake_up: header enable to the first correct read | at most 20 ns | 15.38 ns (ss_hot) | 12.04 to 15.38 ns | schematic, replica extracted | met |
+| sa_offset: offset sigma, split applied as in a read, 30 samples | at most 15 mV | 9.22 mV (ff_cold) | 8.35 to 9.22 mV | schematic | met |
+| wake_up: header enable to the first correct read | at most 20 ns | 15.44 ns (ss_hot) | 12.06 to 15.44 ns | schematic, replica extracted | met |
 | retention_leakage: sleep current, 125 C, tt (stretch) | at most 0.5 uA | 0.019 uA | | schematic | met |
 | logic_bench: failures of the trim search's testbench, Icarus | at most 0 | 0 | | RTL and behavioral model | met |
 | flow_violations: routing, DRC and antenna violations of the trim search | at most 0 | 0 | | stock OpenROAD flow, sky130hd | met |
@@ -53,10 +53,10 @@ extracted netlist.
 | flow_hold_slack: worst of slow and fast, 5 % derate | at least 0 ns | 0.185 ns (fast) | | routed, extracted | met |
 | trim_code (project): final code of the model's search | exactly 6 | 6 | 6 at every corner and sample | model from block decks, replica extracted | met |
 | replica_tsae (project): T_SAE at code 6 in the replica bench, ss_hot and ss_cold | at most 4.4 ns | 3.85 ns (ss_hot) | 3.39 to 3.85 ns | replica extracted | met |
-| first_read_tsae (project): T_SAE of the first read after wake less a steady read's, read bench | within 0.01 ns either way | -0.0018 ns (tt) | -0.0018 to 0.0018 ns | schematic, replica extracted | met |
+| first_read_tsae (project): T_SAE of the first read after wake less a steady read's, read bench | within 0.01 ns either way | 0.0018 ns (ss_cold) | -0.0018 to 0.0018 ns | schematic, replica extracted | met |
 | replica_wordline_lag and replica_wordline_lead (project): the replica's stage-1 wordline against the data wordline, 50 % points, read bench | at most 0.05 ns either way | 0.041 ns late (ss_cold) | 0.009 to 0.041 ns late | schematic, replica extracted | met |
 | replica_energy (project): the replica column's line of the read energy, tt | at most 1.45 pJ | 2.06 pJ (tt) | | schematic, replica extracted | not met, pending |
-| sense_energy (project): the sense amplifiers' line of the read energy, tt | at most 0.3 pJ | 0.263 pJ (tt) | | schematic, replica extracted | met |
+| sense_energy (project): the sense amplifiers' line of the read energy, tt | at most 0.3 pJ | 0.283 pJ (tt) | | schematic, replica extracted | met |
 | bitline_share (project): bench-defined bitline part at code 6 | at least 75 % | 78.5 % (ff_cold) | 78.5 to 84.0 % (sf_cold 80.7) | replica extracted | met |
 | write_margin (project): mean minus 5 sigma, 30 cells | at least 100 mV | 315.8 mV (ss_hot) | 315.8 to 556.3 mV | schematic | met |
 | read_margin (project): N-curve margin, mean minus 5 sigma, 30 cells | at least 50 mV | 258.4 mV (sf_cold) | 258.4 to 502.1 mV | schematic | met |
@@ -65,7 +65,7 @@ extracted netlist.
 | retention_flips (project): cells flipped in sleep, 125 C | at most 0 | 0 | | schematic | met |
 | replica_column tsae_code6 (drawn block alone) | at most 4.0 ns | 3.83 ns (ss_hot) | 1.29 to 3.83 ns | extracted | met |
 
-Every figure comes from one run: `.ci/run` on a fresh clone of commit cf24b36 on 2026-12-25,
+Every figure comes from one run: `.ci/run` on a fresh clone of commit 1b29c72 on 2026-12-26,
 pinned to two cores, with an empty HOME and the shared folder beside it, which ran `signoff run`
 whole on both configurations. "Replica extracted" means that the macro's benches used the drawn
 replica column's extracted netlist while every other block was simulated from its schematic. The
@@ -75,19 +75,20 @@ The read bench splits each read at the replica and each read's energy by supply 
 read is the first after the wake at the start of its run. Every select of the replica column is
 high in precharge, which clears the off-cells' inner nodes before each read, so that first read's
 T_SAE lies within 1.8 ps of a steady read's at every corner: 3.912 against 3.912 ns at ss_hot and
-2.256 against 2.258 ns at tt (design note: Replica: off-cell history). The wake bench prints the
+2.256 against 2.257 ns at tt (design note: Replica: off-cell history). The wake bench prints the
 same pair for the first read after its second wake, 3.904 against 3.895 ns at ss_hot and within
-3.2 ps at the other corners. The replica's stage-1 wordline reaches 50 % 0.009 to 0.041 ns after
-the addressed data wordline. At ss_hot clock to start takes 0.83 ns and SAE to dout 0.63 ns, and
-at tt 0.57 and 0.40 ns. At tt the replica column takes 2.06 pJ, the control 1.04 pJ, the data
-precharge 0.46 pJ, the row decoder 0.28 pJ, the sense amplifiers 0.26 pJ and the dout latches and
+4.1 ps at the other corners. The replica's stage-1 wordline reaches 50 % 0.009 to 0.041 ns after
+the addressed data wordline. At ss_hot clock to start takes 0.83 ns and SAE to dout 0.69 ns, and
+at tt 0.57 and 0.45 ns. At tt the replica column takes 2.06 pJ, the control 1.04 pJ, the data
+precharge 0.46 pJ, the row decoder 0.28 pJ, the sense amplifiers 0.28 pJ and the dout latches and
 write drivers 0.20 pJ (design note: Read energy above the limit, with a ledger of this version).
 The replica bench fits T_SAE at the eight codes as 1.90 + 2.91/n ns at tt and 3.34 + 4.99/n ns at
 ss_hot, with a tracking share at code 6 of 18.8 % and 18.5 %, and prints each sub-bitline's level
 at its trip and its floor at codes 6 and 7. At sf_cold the floor falls to -0.16 V, below the
 plan's -0.1 V, which `signoff/pending` lists. The model's search finds code 6 at every corner and
-sample. Its required input, from 16 sense amplifier copies at each pass temperature, is 7.7 to
-13.1 mV, and the read path outside T_SAE leaves 4.49 to 5.03 ns for T_SAE (4.49 ns at ss, cold).
+sample. Its required input, from 16 sense amplifier copies at each pass temperature read as in the
+offset bench, is 10.4 to 13.8 mV, and the read path outside T_SAE leaves 4.46 to 5.00 ns for T_SAE
+(4.46 ns at ss, cold).
 The model's mean T_SAE lies within 3.2 to 7.7 % of the transistors' at every corner, worst of the
 eight codes. Its sigma over mean is 0.50 to 1.22 % at code 0 and 0.29 to 0.37 % at code 7. Against
 64 mismatch copies a code (`make spread` on commit b4be3ae, doc/model.md, not rerun on this design)
@@ -261,28 +262,26 @@ and 24 GiB). The CPU minutes of a bench are the sum of its ngspice runs' times, 
 
 | bench | runs in `signoff run` | one run | CPU minutes | peak memory of one run (run of commit 2f6f646) | minutes allowed |
 |---|---|---|---|---|---|
-| pattern | 5 | 9.5 to 16.1 min | 59.0 | 2.5 GiB | 45 |
-| read | 5 | 3.1 to 3.4 min | 16.3 | 2.5 GiB | 15 |
-| wake | 5 | 3.1 to 4.0 min | 17.8 | 2.5 GiB | 15 |
-| trim | 10 (2 samples a corner) | 3.1 to 4.1 min | 35.1 | 3.3 GiB | 20 |
-| replica | 5 | 0.5 to 0.7 min | 2.9 | 0.3 GiB | 10 |
-| offset | 150 (30 samples a corner) | under 0.1 min | 8.8 | 0.1 GiB | 2 |
-| cell | 10 (2 samples a corner) | 0.1 to 0.2 min | 1.7 | 0.2 GiB | 3 |
-| retention | 1 (125 C) | 0.7 min | 0.7 | 1.7 GiB | 5 |
+| pattern | 5 | 10.4 to 15.9 min | 60.2 | 2.5 GiB | 45 |
+| read | 5 | 3.1 to 3.6 min | 16.3 | 2.5 GiB | 15 |
+| wake | 5 | 3.0 to 3.5 min | 16.3 | 2.5 GiB | 15 |
+| trim | 10 (2 samples a corner) | 3.2 to 4.8 min | 38.8 | 3.3 GiB | 20 |
+| replica | 5 | 0.5 to 0.6 min | 2.6 | 0.3 GiB | 10 |
+| offset | 150 (30 samples a corner) | under 0.1 min | 3.3 | 0.1 GiB | 2 |
+| cell | 10 (2 samples a corner) | 0.1 to 0.2 min | 1.3 | 0.2 GiB | 3 |
+| retention | 1 (125 C) | 0.9 min | 0.9 | 1.7 GiB | 5 |
 | logic | 1 | under 0.1 min | under 0.1 | | 5 |
-| flow | 1 (2 threads) | about 2.3 min | not metered | | 20 |
+| flow | 1 (2 threads) | about 2.6 min | not metered | | 20 |
 
 The planted faults rerun their rows (150 offset runs, two replica runs for the MIM fault, five for
 the pass-gate fault, five read runs for the uncleared off-cells, one read run each for the
-cut-off and late-tail faults, and one logic run) in 37.7 CPU minutes, 18.1 of them the five read
-runs, and the replica column's own configuration takes under a minute. The whole run took 96.0
-minutes and 185.6 CPU minutes (user and system time of `.ci/run`), and the machine's used memory
+cut-off and late-tail faults, and one logic run) in 28.1 CPU minutes, 15.2 of them the five read
+runs, and the replica column's own configuration takes under a minute. The whole run took 91.6
+minutes and 173.5 CPU minutes (user and system time of `.ci/run`), and the machine's used memory
 peaked at 5.6 GiB. That is above the 150 CPU minutes and the 90 minutes on two cores that the plan
-sets, and `signoff/pending` lists it. Every bench ran about 30 % longer than in the pinned run of
-commit 2f6f646, the unchanged cell and retention benches too (1.7 against 1.3 and 0.7 against 0.5
-CPU minutes), and one cell deck that took 10.7 s in this run took 7.5 s alone on one core right
-after it, so most of the rise came from the machine; scaled by the cell bench's ratio the run comes
-to about 140 CPU minutes, with 8 of them the two new faults. The run was not repeated (design
+sets, and `signoff/pending` lists it. The cell bench took 1.3 CPU minutes, as in the pinned run of
+commit 2f6f646, so this run shows no slowdown of the machine, and the excess comes from the
+benches. The pattern runs (60.2 CPU minutes) and the trim bench (38.8) take most of it (design
 note: CI time).
 
 ## Repository

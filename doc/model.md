@@ -91,7 +91,7 @@ A code passes when that split reaches the input that the worst of a word's four 
 
 P(|o| < V_req)^4 = 1/2, with o normal (mean and sigma of the copies' offsets)
 
-For an offset sigma of 7 mV and no mean this gives 9.8 mV (1.40 sigma). The offsets come from 16 copies of the sense amplifier, each with its column mux, dout latch and bitline loads as in the offset bench, in one deck at each pass temperature (`arntrack/offset_copies.py`). Each copy is read as the macro reads it: both bitlines sit at the supply through the precharge phase of a 20 ns cycle, and on a read one of them falls by the split. Each copy finds its threshold by successive approximation. After every read its split steps against dout, by 64 mV first and half as much each read, so six reads end within 2 mV. The offset bench goes on in 3 mV steps until the split cycles between the two points where the read changes, and takes their middle. Those two points lie 3 to 12 mV apart, because the amplifier keeps some memory of its last read, so a copy's end point here can lie up to half that width from the offset bench's middle. The required input comes to 10.9 to 13.8 mV at tt and ss_hot (`signoff sim signoff/arntrack.toml trim --corner tt,ss_hot`, 2026-12-26), far below the weakest bit's split at any code that the search reaches, so the code found does not depend on it.
+For an offset sigma of 7 mV and no mean this gives 9.8 mV (1.40 sigma). The offsets come from 16 copies of the sense amplifier, each with its column mux, dout latch and bitline loads as in the offset bench, in one deck at each pass temperature (`arntrack/offset_copies.py`). Each copy is read as the macro reads it: both bitlines sit at the supply through the precharge phase of a 20 ns cycle, and on a read one of them falls by the split. Each copy finds its threshold by successive approximation. After every read its split steps against dout, by 64 mV first and half as much each read, so six reads end within 2 mV. The offset bench goes on in 3 mV steps until the split cycles between the two points where the read changes, and takes their middle. Those two points lie 3 to 12 mV apart, because the amplifier keeps some memory of its last read, so a copy's end point here can lie up to half that width from the offset bench's middle. The required input comes to 10.4 to 13.8 mV over the corners (trim bench in the fresh-clone CI run of commit 1b29c72, 2026-12-26), far below the weakest bit's split at any code that the search reaches, so the code found does not depend on it.
 
 The tester's search then steps from code 7 toward 0 at -40 C and at 125 C, both at 1.62 V, and `model.sense.final_code` gives the final code and flag.
 

@@ -32,3 +32,5 @@ A fresh clone of commit cf77086, which changes only documents, the datasheet and
 In the run of commit 2f6f646 the pattern runs take a third of the CPU time, and their longest (12.1 minutes) sets the critical path on two cores. The specification aims CI at 30 minutes. On two cores that is out of reach at 140.4 CPU minutes. On 8 cores the two fresh clones of commits 3062635 and af2cf1d, before these changes, took 30.2 and 27.6 minutes, so the aim was met there only just, and not in every run.
 
 `.ci/run` on a fresh clone of commit cf24b36 (the energy-first periphery), pinned to two cores with an empty HOME and the shared folder beside it, on an otherwise idle machine (2026-12-25): exit 0 in 96.0 minutes and 185.6 CPU minutes, arntrack SIGNOFF OPEN with only pending rows failing, replica_column SIGNOFF PASS, 201 tests passed, and 5.6 GiB of used memory at the peak. The benches' CPU minutes were pattern 59.0, trim 35.1, wake 17.8, read 16.3, offset 8.8, replica 2.9, cell 1.7 and retention 0.7, and the faults 37.7 (two new faults of one read run each, 8.0 of them). Every bench took about 30 % longer than in the pinned run of commit 2f6f646, the cell and retention benches too, whose circuits did not change, and one cell deck of this run (10.7 s) took 7.5 s alone on one core right after it. So most of the rise is the machine's, not the design's, and scaled by the cell bench's ratio of 1.31 the run comes to about 140 CPU minutes. The budget of 150 CPU minutes and 90 minutes on two cores is not shown by this run, and it was not repeated.
+
+`.ci/run` on a fresh clone of commit 1b29c72 (the sense amplifier resized for the offset under a read's input, with the offset bench's tracking search and the trim bench's read-shaped offset copies), pinned to two cores with an empty HOME and the shared folder beside it, on an otherwise idle machine (2026-12-26): exit 0 in 91.6 minutes and 173.5 CPU minutes, arntrack SIGNOFF OPEN with only pending rows failing, replica_column SIGNOFF PASS, 202 tests passed, and 5.6 GiB of used memory at the peak. The benches' CPU minutes were pattern 60.2, trim 38.8, wake 16.3, read 16.3, offset 3.3, replica 2.6, cell 1.3 and retention 0.9, and the faults 28.1. The offset bench fell from 8.8 to 3.3 CPU minutes, and its fault's 150 runs took 3.1. The trim bench's read-shaped offset deck took 16.3 s against 13.6 s for the old one (one deck at tt and -40 C, rerun alone), about 0.9 CPU minutes over the run's 20 decks. The cell bench took the 1.3 CPU minutes of the pinned run of commit 2f6f646 again, so the slowdown that the cf24b36 run put on the machine did not recur, and the 173.5 CPU minutes are the benches' own. Against the 2f6f646 run the pattern runs rose from 46.2 to 60.2 CPU minutes and the trim bench from 29.3 to 38.8 with the energy-first periphery, so the budget of 150 CPU minutes and 90 minutes on two cores is not met.

@@ -66,7 +66,9 @@ takes its own share down at the cost of some speed. In the same scratch deck, SA
 from 543 to 599 ps at ss_hot. In the read bench on the mended design, read access is 5.43 ns at
 ss_hot and 5.05 ns at ss_cold, against 5.37 and 5.00 ns before, and the sense amplifiers take
 0.283 pJ a read at tt against 0.263 pJ (`signoff sim signoff/arntrack.toml read --corner
-tt,ss_hot,ss_cold`, 2026-12-26). The trim bench at tt and ss_hot still finds code 6, with a split
+tt,ss_hot,ss_cold`, 2026-12-26). SAE to dout there is 0.69 ns at ss_hot, against 0.63 ns before
+and the plan's line of 0.6 ns, which it already missed. The whole read stays within the plan's
+5.5 ns. The trim bench at tt and ss_hot still finds code 6, with a split
 of at least 295.3 mV and a required input of 10.9 to 13.8 mV (`signoff sim signoff/arntrack.toml
 trim --corner tt,ss_hot`, 2026-12-26).
 
