@@ -16,7 +16,8 @@ inputs are near vddp. When the bench presented the split that way, with the prec
 
 The old bench's column is from the runs quoted in the note on the sense amplifier's energy. The
 other two are `signoff sim signoff/arntrack.toml offset --corner tt,ss_hot,ss_cold,ff_cold,sf_cold
---samples 30` with the read-shaped bench, run on 2026-12-26 before and after the change below.
+--samples 30` with the read-shaped bench, run on 2026-12-26 before and after the change below,
+and the fresh-clone CI run of commit 1b29c72 gave the mended figures again.
 The trim bench's required-input decks took the same 200 mV drop. Given a read's shape, its 16
 copies at tt gave an offset sigma of 14.9 to 19.5 mV and a required input of 21.6 to 27.9 mV
 (`signoff sim signoff/arntrack.toml trim --corner tt`, both samples, before the change), where the
@@ -25,8 +26,8 @@ CI run of commit cf24b36 had found 7.7 to 13.1 mV over the corners.
 ## Cause
 
 With both inputs near vddp the input pair integrates at a high overdrive and gives little gain
-before the latch nfets conduct. The latch nfets were 0.8/0.15 um, the smallest devices in the
-amplifier, so their mismatch reached the input nearly undivided. They also set the level that di
+before the latch nfets conduct. The latch nfets were 0.8/0.15 um, only 0.12 um2 of gate each,
+and their mismatch reached the input nearly undivided. They also set the level that di
 and dib rise to between reads, a threshold below q and qb, because di and dib have no precharge of
 their own. A nominal amplifier with 10 mV in series with one gate shows the split. 10 mV on one
 input device moved the offset by 12 mV, 10 mV on one latch nfet by 4 to 5 mV, and 10 mV on a latch
